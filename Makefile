@@ -1,0 +1,49 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := eq_bias eq_dead_time eq_switches eq_cap_bank eq_sink eq_comparator
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist cosim patterns test equalize range clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@test -s $@
+
+# vlnggen names the library after the first *.v argument, so with only .sv
+# sources it writes a bare ".so", which is renamed here
+COSIM_SOURCES := rtl/eq_sequencer.sv rtl/eq_sequencer_cosim.sv
+
+cosim: build/cosim/eq_sequencer.so
+
+build/cosim/eq_sequencer.so: $(COSIM_SOURCES)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module eq_sequencer_cosim \
+	  $(COSIM_SOURCES:%=$(CURDIR)/%)
+	mv build/cosim/.so $@
+	@test -s $@
+
+# engine patterns are committed; this rewrites them from their generator
+patterns:
+	python3 scripts/patterns.py tests/cases/patterns
+
+test: all
+	python3 -m pytest -q tests
+
+# the main job: the whole circuit with pseudo-random engine data at typical
+equalize: all
+	signoff sim signoff/nelvane.toml equalize --corner typical
+
+# range changes both ways at each phase position, at full low-range load and 1.08 V
+range: all
+	signoff sim signoff/nelvane.toml range --corner typical,slow_cold,fast_cold --at vdd=1.08
+
+clean:
+	rm -rf build

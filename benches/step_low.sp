@@ -1,0 +1,18 @@
+* load step of 0.25 pC per phase in the low range
+.include testbench.inc
+.include ../tests/cases/patterns/step_low.inc
+
+venable enable 0 pwl(0 0 50n 0 51n {vdd})
+renable enable en 1k
+vrange range 0 {0*vdd}
+rrange range range_req 1k
+
+.control
+save i(vsupply) i(vload) v(vdde) v(rch_a) v(rch_b) v(rch_c) v(hi_a) v(hi_b) v(hi_c) v(alarm)
+tran 1n 3.2u
+set wr_singlescale
+set wr_vecnames
+wrdata waves.dat i(vsupply) i(vload) v(vdde) v(rch_a) v(rch_b) v(rch_c) v(hi_a) v(hi_b) v(hi_c)
+meas tran alarm max v(alarm)
+.endc
+.end

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Writes the engine's data patterns for the benches as ngspice PWL sources (tests/cases/patterns/)."""
+
+import pathlib
+import random
+import sys
+
+PERIOD = 100e-9 / 3
+# data moves 8.3 ns after each falling clock edge, while the clock is low
+SETUP = 8.8e-9
+EDGE = 0.5e-9
+BITS = 6
+# about 36 fC a phase for each unit of code, from step_high and step_low at typical
+CODE_CHARGE = 36e-15
+# codes of one clock edge at full load (1.6 pC and 0.4 pC a phase), set from the load that headroom measured
+FULL = {"high": 42, "low": 9}
+
+
+def sources(codes, start=0.0):
+    """PWL lines for the data inputs d0 to d5, one code for each rising clock edge from start on."""
+    lines = []
+    for bit in range(BITS):
+        points, level = ["0", "0"], 0
+        for index, code in enumerate(codes):
+            wanted = (code >> bit) & 1
+            if wanted != level:
+                moment = start + SETUP + index * PERIOD
+                points += [f"{moment * 1e9:.3f}n", "{vdd}" if level else "0",
+                           f"{(moment + EDGE) * 1e9:.3f}n", "{vdd}" if wanted else "0"]
+                level = wanted
+        lines.append(f"vdata{bit} d{bit} 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def steady_sources():
+    """Data held at the full-load code of the range that the parameter range_high selects."""
+    lines = [f".param full_code='range_high > 0.5 ? {FULL['high']} : {FULL['low']}'"]
+    for bit in range(BITS):
+        lines.append(f"vdata{bit} d{bit} 0 {{vdd*(floor(full_code/{2 ** bit})-2*floor(full_code/{2 ** (bit + 1)}))}}")
+    return lines
+
+
+def edges(nanoseconds):
+    return round(nanoseconds * 1e-9 / PERIOD)
+
+
+def steady(code, count):
+    return [code] * count
+
+
+def random_codes(generator, count, top):
+    return [generator.randint(0, top) for _ in range(count)]
+
+
+def step(base_pc, step_pc, at_ns, stop_ns):
+    base = round(base_pc * 1e-12 / CODE_CHARGE)
+    after = base + round(step_pc * 1e-12 / CODE_CHARGE)
+    return steady(base, edges(at_ns)) + steady(after, edges(stop_ns - at_ns))
+
+
+def equalize():
+    generator = random.Random(2468)
+    high, low = FULL["high"], FULL["low"]
+    codes = steady(high // 2, edges(400))
+    codes += random_codes(generator, edges(1200), high)
+    # load falls to the low range's share when range_req falls at 1.6 us
+    codes += random_codes(generator, edges(1500), low)
+    # and rises 400 ns after range_req rose at 2.7 us, once range_ready is back
+    codes += random_codes(generator, edges(900), high)
+    return codes
+
+
+PATTERNS = {
+    "equalize": equalize,
+    "step_high": lambda: step(0.4, 1.0, 1900, 3200),
+    "step_low": lambda: step(0.1, 0.25, 1900, 3200),
+    "step_null": lambda: step(0.1, 0.0, 1900, 3200),
+}
+
+
+def main(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, make in PATTERNS.items():
+        text = [f"* engine data for {name}, written by scripts/patterns.py; do not edit"] + sources(make())
+        (folder / f"{name}.inc").write_text("\n".join(text) + "\n")
+    text = ["* engine data at full load, written by scripts/patterns.py; do not edit"] + steady_sources()
+    (folder / "full.inc").write_text("\n".join(text) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "tests/cases/patterns"))

@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Per-phase charge figures of a whole-circuit transient written by ngspice's wrdata."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+PICO = 1e-12
+# full engine load of a phase in each range
+FULL_LOAD = {0: 0.4e-12, 1: 1.6e-12}
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveError(f"{path}: {error}") from None
+    if not names or names[0].lower() != "time":
+        raise WaveError(f"{path}: the first line must name the columns, starting with time")
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise WaveError(f"{path}: {rows.shape[1] if rows.size else 0} columns under {len(names)} names")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
+        raise WaveError(f"{path}: values are not finite or time runs backwards")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def column(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise WaveError(f"no column {name}; there are {', '.join(waves)}") from None
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value passes level upwards (or downwards), interpolated between points."""
+    above = value > level
+    edges = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    share = (level - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def integral(time, current, start, stop):
+    """Trapezoidal integral of current from start to stop, with the window's ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"window {start:.4g} s to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+class Phases:
+    """One row for each whole phase: its start, the cell that recharges in it, rail and load charge, its range."""
+
+    def __init__(self, waves, level, rail="i(vsupply)", load="i(vload)", cells="abc"):
+        time = column(waves, "time")
+        starts = []
+        for index, cell in enumerate(cells):
+            starts += [(moment, index) for moment in crossings(time, column(waves, f"v(rch_{cell})"), level)]
+        starts.sort()
+        if len(starts) < 2:
+            raise WaveError("fewer than two recharge edges, so no whole phase")
+        self.start = np.array([moment for moment, _ in starts[:-1]])
+        self.stop = np.array([moment for moment, _ in starts[1:]])
+        self.cell = np.array([index for _, index in starts[:-1]])
+        rail_current, load_current = -column(waves, rail), column(waves, load)
+        self.rail = np.array([integral(time, rail_current, a, b) for a, b in zip(self.start, self.stop)])
+        self.load = np.array([integral(time, load_current, a, b) for a, b in zip(self.start, self.stop)])
+        # the range of a phase: 1 or 0 where every cell holds hi high or low through it, -1 where one moves
+        his = np.array([[np.interp(moment, time, column(waves, f"v(hi_{cell})")) > level for cell in cells]
+                        for moment in np.concatenate((self.start + 1e-9, self.stop - 1e-9))])
+        count = len(self.start)
+        steady = np.all(his[:count] == his[:count, :1], axis=1) & np.all(his[count:] == his[:count, :1], axis=1)
+        self.range = np.where(steady, his[:count, 0].astype(int), -1)
+        # the size of the bank that recharges in each phase
+        middle = 0.5 * (self.start + self.stop)
+        self.high = np.array([his_middle > level for his_middle in
+                              (np.interp(moment, time, column(waves, f"v(hi_{cells[index]})")) for moment, index in zip(middle, self.cell))])
+
+    def __len__(self):
+        return len(self.start)
+
+    def index_at(self, moment):
+        found = np.nonzero((self.start <= moment) & (moment < self.stop))[0]
+        if not found.size:
+            raise WaveError(f"no whole phase holds {moment:.4g} s")
+        return int(found[0])
+
+
+def step_figures(phases, step_time, nominal, cycles=3):
+    """Mean rail charge after a load step less before it, each over whole cycles.
+
+    Each recharge replaces what its bank gave two phases earlier, so the rail windows lag the load windows by two phases.
+    """
+    count, step = 3 * cycles, phases.index_at(step_time)
+    if step < count or step + 2 + count > len(phases):
+        raise WaveError(f"the step at phase {step} leaves fewer than {cycles} whole cycles on a side")
+    rail_before = phases.rail[step + 2 - count:step + 2].mean()
+    rail_after = phases.rail[step + 2:step + 2 + count].mean()
+    load_before = phases.load[step - count:step].mean()
+    load_after = phases.load[step:step + count].mean()
+    span = phases.stop[step + 1 + count] - phases.start[step + 2 - count]
+    return {
+        "dq_rail_fc": abs(rail_after - rail_before) / 1e-15,
+        "dq_load_pc": (load_after - load_before) / PICO,
+        "step_ratio": (load_after - load_before) / nominal,
+        "i_rail_ua": phases.rail[step + 2 - count:step + 2 + count].sum() / span / 1e-6,
+    }
+
+
+def leak_percent(phases, first, lags=(1, 2), least=7):
+    """Largest share, over the runs of phases in one range, of load charge that reaches the rail.
+
+    Each run is fitted with an intercept for each cell and a slope on the load of each lag; the share is the sum of
+    the slopes' magnitudes. Phases before first, phases in which a hi line moves, and the first phases of each run,
+    whose lagged loads fall outside it, are left out.
+    """
+    shares, start = [], first
+    while start < len(phases):
+        stop = start
+        while stop < len(phases) and phases.range[stop] == phases.range[start]:
+            stop += 1
+        chosen = list(range(start + max(lags), stop))
+        if phases.range[start] >= 0 and len(chosen) >= least:
+            design = np.column_stack([(phases.cell[chosen] == cell).astype(float) for cell in range(3)]
+                                     + [phases.load[[n - lag for n in chosen]] / PICO for lag in lags])
+            if np.linalg.matrix_rank(design) < design.shape[1]:
+                raise WaveError(f"phases {start} to {stop} do not vary the load enough to fit a slope")
+            solution = np.linalg.lstsq(design, phases.rail[chosen] / PICO, rcond=None)[0]
+            shares.append(100 * float(np.sum(np.abs(solution[3:]))))
+        start = stop
+    if not shares:
+        raise WaveError(f"no run of at least {least} settled phases in one range")
+    return max(shares), len(shares)
+
+
+def startup_figures(waves, enable_time, limit, settle_time, level):
+    """Time from enable until vdde stays above limit, and the worst phase deviation after settle_time."""
+    time, rail = column(waves, "time"), column(waves, "v(vdde)")
+    below = np.nonzero(rail < limit)[0]
+    if below.size and below[-1] == len(rail) - 1:
+        raise WaveError(f"vdde ends below {limit} V")
+    last = time[below[-1] + 1] if below.size else time[0]
+    phases = Phases(waves, level)
+    chosen = np.nonzero(phases.start >= enable_time + settle_time)[0]
+    chosen = chosen[:len(chosen) // 3 * 3]
+    if not chosen.size:
+        raise WaveError("no whole cycle after the settling time")
+    mean = phases.rail[chosen].mean()
+    return {"t_rail_ns": max(0.0, last - enable_time) / 1e-9,
+            "q_dev_pct": 100 * float(np.max(np.abs(phases.rail[chosen] - mean))) / mean}
+
+
+def handover(waves, gates, start=0.0, level_share=0.5):
+    """Smallest gap and largest overlap, from start on, between the supply paths of consecutive cells.
+
+    A path counts as closed while its gate column is below level_share of vdde.
+    """
+    time, rail = column(waves, "time"), column(waves, "v(vdde)")
+    opens, closes = [], []
+    for name in gates:
+        value = column(waves, name) - level_share * rail
+        opens += list(crossings(time, value, 0.0, rising=True))
+        closes += list(crossings(time, value, 0.0, rising=False))
+    opens, closes = np.sort(opens), np.sort(closes)
+    closes = closes[closes >= start]
+    gaps = []
+    for moment in closes:
+        before = opens[(opens <= moment + 20e-9) & (opens >= moment - 20e-9)]
+        if before.size:
+            gaps.append(moment - before[np.argmin(np.abs(before - moment))])
+    if not gaps:
+        raise WaveError("no supply handover was found")
+    gaps = np.array(gaps)
+    return {"gap_min_ns": float(gaps.min()) / 1e-9, "overlap_max_ns": float(max(0.0, -gaps.min())) / 1e-9}
+
+
+def headroom_figures(waves, level, full_load, cycles=3):
+    phases = Phases(waves, level)
+    if len(phases) < 3 * cycles:
+        raise WaveError(f"fewer than {cycles} whole cycles")
+    chosen = slice(len(phases) - 3 * cycles, len(phases))
+    time, rail = column(waves, "time"), column(waves, "v(vdde)")
+    window = (time >= phases.start[chosen][0]) & (time <= phases.stop[chosen][-1])
+    return {"vdde_min_v": float(rail[window].min()), "load_ratio": float(phases.load[chosen].mean() / full_load)}
+
+
+def range_figures(waves, level, first, cells="abc", join=10e-9):
+    """Lowest vdde after first, lowest bank once its range is joined in each discharge, and the worst phase deviation.
+
+    A phase's deviation is taken against the mean rail charge of the phases after first that recharge in the same range.
+    """
+    time, rail = column(waves, "time"), column(waves, "v(vdde)")
+    lowest_bank = math.inf
+    for cell in cells:
+        starts = crossings(time, column(waves, f"v(dis_{cell})"), level)
+        starts = starts[(starts >= first) & (starts + join <= time[-1])]
+        if starts.size:
+            lowest_bank = min(lowest_bank, float(np.interp(starts + join, time, column(waves, f"bank_{cell}")).min()))
+    if not math.isfinite(lowest_bank):
+        raise WaveError("no discharge starts after the first moment")
+    phases = Phases(waves, level)
+    chosen = np.nonzero(phases.start >= first)[0]
+    worst = 0.0
+    for high in (False, True):
+        group = chosen[phases.high[chosen] == high]
+        if group.size:
+            mean = phases.rail[group].mean()
+            worst = max(worst, float(np.max(np.abs(phases.rail[group] - mean))) / mean)
+    if not chosen.size:
+        raise WaveError("no whole phase after the first moment")
+    return {"vdde_min_v": float(rail[time >= first].min()), "bank_min_v": lowest_bank, "q_dev_pct": 100 * worst}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=("step", "equalize", "startup", "headroom", "range"))
+    parser.add_argument("waves")
+    parser.add_argument("--vdd", type=float, required=True, help="logic high level, for the edge threshold")
+    parser.add_argument("--step-ns", type=float, help="step: a moment inside the first phase at the new load")
+    parser.add_argument("--nominal-pc", type=float, help="step: nominal step")
+    parser.add_argument("--range-high", type=int, choices=(0, 1), help="headroom: the range, for its full load")
+    parser.add_argument("--first-ns", type=float, default=0, help="equalize, range: what comes before this is left out")
+    parser.add_argument("--enable-ns", type=float, help="startup: moment of enable")
+    parser.add_argument("--gates", nargs="*", default=[], help="headroom: gate columns of the vdde-side switches")
+    args = parser.parse_args(argv)
+    level = args.vdd / 2
+    try:
+        waves = read_waves(args.waves)
+        if args.figure == "step":
+            if args.step_ns is None or not args.nominal_pc:
+                raise WaveError("step needs --step-ns and --nominal-pc")
+            found = step_figures(Phases(waves, level), args.step_ns * 1e-9, args.nominal_pc * PICO)
+        elif args.figure == "equalize":
+            phases = Phases(waves, level)
+            first = int(np.searchsorted(phases.start, args.first_ns * 1e-9))
+            share, runs = leak_percent(phases, first)
+            found = {"leak_pct": share, "range_runs": runs}
+        elif args.figure == "range":
+            found = range_figures(waves, level, args.first_ns * 1e-9)
+        elif args.figure == "startup":
+            if args.enable_ns is None:
+                raise WaveError("startup needs --enable-ns")
+            found = startup_figures(waves, args.enable_ns * 1e-9, 0.80, 1e-6, level)
+        else:
+            if args.range_high is None:
+                raise WaveError("headroom needs --range-high")
+            found = headroom_figures(waves, level, FULL_LOAD[args.range_high])
+            if args.gates:
+                found |= handover(waves, args.gates, Phases(waves, level).start[-9])
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,265 @@
+`timescale 1ns / 1ps
+
+module eq_sequencer_tb;
+
+    localparam real PERIOD = 1000.0 / 30.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       en = 1'b0;
+    logic       range_req = 1'b1;
+    logic [2:0] done = 3'b000;
+    logic [2:0] rch, sup, dis, snk, hi;
+    logic       alarm, range_ready;
+
+    eq_sequencer dut (.*);
+
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    integer failures = 0;
+    integer unknown_outputs = 0;
+    integer checks = 0;
+
+    // reference model
+    typedef enum {M_IDLE, M_START, M_RUN, M_FLUSH} model_mode_t;
+
+    model_mode_t model_mode = M_IDLE;
+    integer      falls = 0;
+    integer      model_phase = 0;
+    integer      phases_in_run = 0;
+    logic        model_range = 1'b0;
+    logic [2:0]  model_rch = 0, model_sup = 0, model_dis = 0, model_hi = 0;
+    logic [2:0]  model_snk_flag = 0;
+    logic [2:0]  model_last_range = 0, model_recharged = 0;
+    logic        model_alarm = 1'b0;
+
+    // cell a recharges in phase 1, supplies in 2, discharges in 3
+    function automatic logic [2:0] cells_in(input integer phase, input integer offset);
+        integer cell_index;
+        logic [2:0] result;
+        result = 3'b000;
+        for (cell_index = 0; cell_index < 3; cell_index++)
+            if ((phase - cell_index + 3) % 3 == offset)
+                result[cell_index] = 1'b1;
+        return result;
+    endfunction
+
+    function automatic logic model_ready(input logic request);
+        return model_mode == M_RUN && model_recharged == 3'b111 &&
+               model_last_range == {3{request}};
+    endfunction
+
+    task automatic model_reset();
+        model_mode       = M_IDLE;
+        falls            = 0;
+        model_phase      = 0;
+        phases_in_run    = 0;
+        model_range      = 1'b0;
+        model_rch        = 0;
+        model_sup        = 0;
+        model_dis        = 0;
+        model_hi         = 0;
+        model_snk_flag   = 0;
+        model_last_range = 0;
+        model_recharged  = 0;
+        model_alarm      = 1'b0;
+    endtask
+
+    task automatic model_boundary();
+        if (|(model_dis & ~done))
+            model_alarm = 1'b1;
+
+        case (model_mode)
+            M_IDLE:  if (en) model_mode = M_START;
+            M_START: begin
+                if (en) begin
+                    model_mode    = M_RUN;
+                    model_phase   = 0;
+                    phases_in_run = 0;
+                end else begin
+                    model_mode = M_FLUSH;
+                end
+            end
+            M_RUN: begin
+                if (en) begin
+                    model_phase   = (model_phase + 1) % 3;
+                    phases_in_run = phases_in_run + 1;
+                end else begin
+                    model_mode = M_FLUSH;
+                end
+            end
+            M_FLUSH: model_mode = M_IDLE;
+        endcase
+
+        model_rch = 0;
+        model_sup = 0;
+        model_dis = 0;
+        case (model_mode)
+            M_IDLE: begin
+                model_hi        = 0;
+                model_recharged = 0;
+            end
+            M_START: begin
+                model_dis       = 3'b111;
+                model_hi        = 3'b111;
+                model_recharged = 0;
+            end
+            M_FLUSH: begin
+                model_dis       = 3'b111;
+                model_recharged = 0;
+            end
+            M_RUN: begin
+                model_range = (phases_in_run < 3) ? 1'b1 : range_req;
+                model_rch   = cells_in(model_phase, 0);
+                model_sup   = cells_in(model_phase, 1);
+                model_dis   = cells_in(model_phase, 2);
+                for (int cell_index = 0; cell_index < 3; cell_index++) begin
+                    if (model_dis[cell_index] && model_range)
+                        model_hi[cell_index] = 1'b1;
+                    if (model_rch[cell_index] && !model_range)
+                        model_hi[cell_index] = 1'b0;
+                    if (model_rch[cell_index]) begin
+                        model_recharged[cell_index]  = 1'b1;
+                        model_last_range[cell_index] = model_hi[cell_index];
+                    end
+                end
+            end
+        endcase
+    endtask
+
+    always @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            model_reset();
+        end else begin
+            falls = falls + 1;
+            if (falls % 3 == 0)
+                model_boundary();
+        end
+    end
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            model_snk_flag = 0;
+        else
+            model_snk_flag = model_dis;
+    end
+
+    // comparison
+    task automatic compare(input string where);
+        logic [16:0] expected, actual;
+        expected = {model_rch, model_sup, model_dis, model_dis & model_snk_flag, model_hi,
+                    model_alarm, model_ready(range_req)};
+        actual   = {rch, sup, dis, snk, hi, alarm, range_ready};
+        checks = checks + 1;
+        if (actual !== expected) begin
+            failures = failures + 1;
+            if (failures <= 20)
+                $display("mismatch %s at %0.1f ns: got %b expected %b", where, $realtime,
+                         actual, expected);
+        end
+    endtask
+
+    always @(negedge clk) #2 compare("after falling edge");
+    always @(posedge clk) #2 compare("after rising edge");
+    always @(range_req) #0.5 compare("after range request");
+
+    // comparator stand-in, done rises mid-discharge and falls on recharge
+    logic [2:0] skip_done = 3'b000;
+    genvar g;
+    generate
+        for (g = 0; g < 3; g++) begin : comparator
+            always @(posedge dis[g]) begin
+                #(20 + $urandom_range(40));
+                if (dis[g] && !skip_done[g])
+                    done[g] = 1'b1;
+            end
+            always @(posedge rch[g]) begin
+                #3 done[g] = 1'b0;
+            end
+        end
+    endgenerate
+
+    // reset test, every output known and low without a clock edge
+    task automatic check_reset(input string where);
+        logic [16:0] outputs;
+        outputs = {rch, sup, dis, snk, hi, alarm, range_ready};
+        for (int bit_index = 0; bit_index < 17; bit_index++)
+            if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
+                unknown_outputs = unknown_outputs + 1;
+        if (outputs !== 17'b0) begin
+            failures = failures + 1;
+            $display("outputs not low after reset %s: %b", where, outputs);
+        end
+    endtask
+
+    task automatic wait_phases(input integer count);
+        repeat (3 * count) @(negedge clk);
+    endtask
+
+    task automatic move_range(input logic level);
+        @(posedge clk);
+        #($urandom_range(5, 12));
+        range_req = level;
+    endtask
+
+    initial begin
+
+        // registers power up unknown until the reset edge
+        #2 rst_n = 1'b0;
+        #5 check_reset("at power-up");
+        #40 rst_n = 1'b1;
+
+        // idle while disabled
+        wait_phases(3);
+
+        // start, then high range while range_req is low
+        @(posedge clk) #5;
+        range_req = 1'b0;
+        en = 1'b1;
+        wait_phases(8);
+
+        // range moves at random points inside phases
+        repeat (12) begin
+            move_range(~range_req);
+            wait_phases($urandom_range(1, 7));
+        end
+
+        // disable, flush, idle, then enable again
+        @(posedge clk) #4 en = 1'b0;
+        wait_phases(4);
+        @(posedge clk) #4 en = 1'b1;
+        wait_phases(10);
+
+        // enable dropped inside the start phase
+        @(posedge clk) #4 en = 1'b0;
+        wait_phases(3);
+        @(posedge clk) #4 en = 1'b1;
+        wait_phases(1);
+        @(negedge clk) #4 en = 1'b0;
+        wait_phases(4);
+        @(posedge clk) #4 en = 1'b1;
+        wait_phases(8);
+
+        // missed comparator decision sets a sticky alarm
+        skip_done[1] = 1'b1;
+        wait_phases(4);
+        skip_done[1] = 1'b0;
+        wait_phases(6);
+        if (!alarm) begin
+            failures = failures + 1;
+            $display("alarm not set after a missed done");
+        end
+
+        // asynchronous reset while running, between clock edges
+        @(posedge clk) #9 rst_n = 1'b0;
+        #1 check_reset("while running");
+        #30 rst_n = 1'b1;
+        wait_phases(12);
+
+        $display("checks = %0d", checks);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

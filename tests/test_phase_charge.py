@@ -1,0 +1,233 @@
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import phase_charge as pc  # noqa: E402
+
+PHASE = 100e-9
+STEP = 0.1e-9
+VDD = 1.2
+
+
+def synthetic(loads, rail_of, high=None, cells="abc", shift=0.0):
+    """A run of len(loads) phases: load charge loads[n] in phase n, rail charge rail_of(n) in phase n.
+
+    rch of the recharging cell is high for the first 40 ns of its phase, so a reader that took falling edges
+    as boundaries would cut every phase 40 ns late.
+    """
+    count = len(loads)
+    time = np.arange(0, (count + 1) * PHASE + STEP / 2, STEP)
+    waves = {"time": time}
+    phase = np.minimum((time // PHASE).astype(int), count)
+    within = time - phase * PHASE
+    for index, cell in enumerate(cells):
+        recharging = (phase % 3 == index) & (within >= 5e-9) & (within < 45e-9)
+        waves[f"v(rch_{cell})"] = np.where(recharging, VDD, 0.0)
+        on = np.ones_like(time) if high is None else np.array([high[min(n, count - 1)] for n in phase], float)
+        waves[f"v(hi_{cell})"] = VDD * on
+    # charge flows in a raised-cosine pulse of 20 ns in the middle of each phase
+    pulse = (within >= 50e-9) & (within < 70e-9) & (phase < count)
+    shape = np.where(pulse, (1 - np.cos(2 * np.pi * (within - 50e-9) / 20e-9)) / 20e-9, 0.0)
+    load = np.array([loads[min(n, count - 1)] for n in phase])
+    rail = np.array([rail_of(min(n, count - 1)) for n in phase])
+    waves["i(vload)"] = load * shape
+    waves["i(vsupply)"] = -rail * shape
+    waves["v(vdde)"] = 0.9 + shift + 0.05 * np.sin(time / 7e-9)
+    return waves
+
+
+def write(waves, path):
+    names = list(waves)
+    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
+    return path
+
+
+def test_integral_of_constant_current():
+    time = np.linspace(0, 1e-6, 1001)
+    assert pc.integral(time, np.full_like(time, 2e-6), 0.1e-6, 0.35e-6) == pytest.approx(0.5e-12, rel=1e-9)
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 4, 401)
+    value = np.abs(time - 2)
+    assert pc.crossings(time, value, 1.0, rising=False) == pytest.approx([1.0])
+    assert pc.crossings(time, value, 1.0, rising=True) == pytest.approx([3.0])
+
+
+def test_phases_take_rising_edges():
+    loads = [1e-12 * (n % 4) for n in range(12)]
+    phases = pc.Phases(synthetic(loads, lambda n: 3.6e-12), VDD / 2)
+    assert phases.start[0] == pytest.approx(5e-9, abs=STEP)
+    assert phases.load[:11] == pytest.approx(loads[:11], rel=1e-6)
+    assert list(phases.cell[:4]) == [0, 1, 2, 0]
+
+
+def test_step_known_answer():
+    loads = [0.5e-12] * 20 + [1.5e-12] * 20
+    waves = synthetic(loads, lambda n: 3.6e-12 + (30e-15 if n >= 22 else 0.0))
+    found = pc.step_figures(pc.Phases(waves, VDD / 2), 20.5 * PHASE, 1e-12)
+    assert found["dq_rail_fc"] == pytest.approx(30, rel=1e-4)
+    assert found["step_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert found["i_rail_ua"] == pytest.approx(36.0, rel=2e-2)
+
+
+def test_step_needs_whole_cycles():
+    loads = [0.5e-12] * 5 + [1.5e-12] * 20
+    with pytest.raises(pc.WaveError):
+        pc.step_figures(pc.Phases(synthetic(loads, lambda n: 3.6e-12), VDD / 2), 5.5 * PHASE, 1e-12)
+
+
+def random_loads(count, seed):
+    return list(np.random.default_rng(seed).uniform(0.1e-12, 1.6e-12, count))
+
+
+@pytest.mark.parametrize("share", [0.0, 0.01, 0.05, -0.03])
+def test_leak_known_share(share):
+    loads = random_loads(60, 7)
+    waves = synthetic(loads, lambda n: 3.6e-12 + share * loads[n - 2] + 1e-15 * (n % 3))
+    found, runs = pc.leak_percent(pc.Phases(waves, VDD / 2), 0)
+    assert runs == 1
+    assert found == pytest.approx(100 * abs(share), abs=1e-6)
+
+
+@pytest.mark.parametrize("shares", [(0.01, 0.03), (0.03, 0.01)])
+def test_leak_takes_the_worst_range_in_either_order(shares):
+    loads = random_loads(80, 11)
+    high = [n < 40 for n in range(80)]
+    waves = synthetic(loads, lambda n: 3.6e-12 + shares[int(n >= 40)] * loads[n - 2], high=high)
+    found, runs = pc.leak_percent(pc.Phases(waves, VDD / 2), 0)
+    assert runs == 2
+    assert found == pytest.approx(300 * 0.01, abs=1e-6)
+
+
+def test_leak_refuses_a_constant_load():
+    waves = synthetic([1e-12] * 40, lambda n: 3.6e-12)
+    with pytest.raises(pc.WaveError):
+        pc.leak_percent(pc.Phases(waves, VDD / 2), 0)
+
+
+def test_startup_time_and_deviation():
+    count = 30
+    waves = synthetic([0.5e-12] * count, lambda n: 3.6e-12 * (1.1 if n == 20 else 1.0))
+    time = waves["time"]
+    waves["v(vdde)"] = np.where(time < 450e-9, 0.5, 0.95)
+    found = pc.startup_figures(waves, 50e-9, 0.80, 1e-6, VDD / 2)
+    assert found["t_rail_ns"] == pytest.approx(400, abs=0.2)
+    assert found["q_dev_pct"] == pytest.approx(100 * (1.1 / (1 + 0.1 / 18) - 1), rel=1e-3)
+
+
+def test_headroom_minimum_and_load_ratio():
+    waves = synthetic([1.6e-12] * 15, lambda n: 3.6e-12)
+    waves["v(vdde)"][np.argmin(np.abs(waves["time"] - 1.25e-6))] = 0.71
+    found = pc.headroom_figures(waves, VDD / 2, 1.6e-12)
+    assert found["vdde_min_v"] == pytest.approx(0.71)
+    assert found["load_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gaps", [(0.5e-9, -0.3e-9, 0.2e-9), (-0.3e-9, 0.5e-9, 0.2e-9)])
+def test_handover_gap_and_overlap_both_orders(gaps):
+    time = np.arange(0, 420e-9, 0.01e-9)
+    closed = {"v(ga)": [], "v(gb)": [], "v(gc)": []}
+    names, begin = list(closed), 0.0
+    for index in range(4):
+        end = 100e-9 * (index + 1)
+        closed[names[index % 3]].append((begin, end))
+        begin = end + (gaps[index] if index < 3 else 0.0)
+    waves = {"time": time, "v(vdde)": np.full_like(time, 1.0)}
+    for name, spans in closed.items():
+        low = np.zeros_like(time, dtype=bool)
+        for first, last in spans:
+            low |= (time >= first) & (time < last)
+        waves[name] = np.where(low, 0.0, 1.0)
+    found = pc.handover(waves, names)
+    assert found["gap_min_ns"] == pytest.approx(-0.3, abs=0.02)
+    assert found["overlap_max_ns"] == pytest.approx(0.3, abs=0.02)
+
+
+def run(*words):
+    script = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "phase_charge.py"
+    return subprocess.run([sys.executable, str(script), *map(str, words)], capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    loads = [0.5e-12] * 20 + [1.5e-12] * 20
+    path = write(synthetic(loads, lambda n: 3.6e-12), tmp_path / "waves.dat")
+    done = run("step", path, "--vdd", VDD, "--step-ns", 2050, "--nominal-pc", 1)
+    assert done.returncode == 0, done.stderr
+    assert "dq_rail_fc = 0" in done.stdout
+    assert "step_ratio = 1" in done.stdout
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    done = run("step", tmp_path / "absent.dat", "--vdd", VDD, "--step-ns", 100, "--nominal-pc", 1)
+    assert done.returncode != 0 and "error" in done.stderr
+
+
+def test_command_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "waves.dat"
+    path.write_text("time v(vdde)\n0 0.9\n1e-9 not-a-number\n")
+    assert run("headroom", path, "--vdd", VDD, "--range-high", 1).returncode != 0
+    path.write_text("0 0.9\n1e-9 0.9\n")
+    assert run("headroom", path, "--vdd", VDD, "--range-high", 1).returncode != 0
+
+
+def test_command_fails_on_missing_column(tmp_path):
+    waves = synthetic([0.5e-12] * 12, lambda n: 3.6e-12)
+    del waves["i(vload)"]
+    path = write(waves, tmp_path / "waves.dat")
+    assert run("headroom", path, "--vdd", VDD, "--range-high", 1).returncode != 0
+
+
+def range_waves(low_bank):
+    """Two cycles low, then high; the rail charge of one high phase is 5% off, one bank joins at low_bank."""
+    count = 24
+    high = [n >= 9 for n in range(count)]
+    waves = synthetic([0.4e-12] * count, lambda n: (3.6e-12 if high[n] else 0.9e-12) * (1.05 if n == 15 else 1.0), high=high)
+    time = waves["time"]
+    for index, cell in enumerate("abc"):
+        phase = (time // PHASE).astype(int)
+        discharging = (phase % 3 == (index + 2) % 3)
+        waves[f"v(dis_{cell})"] = np.where(discharging, VDD, 0.0)
+        waves[f"bank_{cell}"] = np.where(discharging, 0.9, 1.1)
+    dip = (time >= 1502e-9) & (time < 1520e-9)
+    waves["bank_b"] = np.where(dip, low_bank, waves["bank_b"])
+    return waves
+
+
+def test_range_figures_known_answer():
+    found = pc.range_figures(range_waves(0.62), VDD / 2, 200e-9)
+    assert found["bank_min_v"] == pytest.approx(0.62)
+    assert found["vdde_min_v"] == pytest.approx(0.85, abs=1e-3)
+    assert found["q_dev_pct"] == pytest.approx(100 * (1.05 / (1 + 0.05 / 15) - 1), rel=1e-3)
+
+
+def test_range_figures_refuse_a_window_past_the_run():
+    with pytest.raises(pc.WaveError):
+        pc.range_figures(range_waves(0.62), VDD / 2, 5e-6)
+
+
+def test_handover_ignores_what_comes_before_start():
+    time = np.arange(0, 420e-9, 0.01e-9)
+    waves = {"time": time, "v(vdde)": np.full_like(time, 1.0),
+             "v(ga)": np.where((time >= 0) & (time < 100e-9), 0.0, 1.0),
+             "v(gb)": np.where((time >= 95e-9) & (time < 200e-9), 0.0, 1.0),
+             "v(gc)": np.where((time >= 200.4e-9) & (time < 300e-9), 0.0, 1.0)}
+    assert pc.handover(waves, ["v(ga)", "v(gb)", "v(gc)"])["gap_min_ns"] == pytest.approx(-5, abs=0.02)
+    assert pc.handover(waves, ["v(ga)", "v(gb)", "v(gc)"], 150e-9)["gap_min_ns"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_leak_leaves_out_phases_in_which_a_range_line_moves():
+    loads = random_loads(80, 5)
+    high = [n < 40 for n in range(80)]
+    waves = synthetic(loads, lambda n: 3.6e-12 + 0.02 * loads[n - 2] + (100e-15 if n == 40 else 0.0), high=high)
+    time = waves["time"]
+    waves["v(hi_a)"] = np.where(time < 40.7 * PHASE, VDD, 0.0)
+    phases = pc.Phases(waves, VDD / 2)
+    assert list(phases.range[38:42]) == [1, -1, -1, 0]
+    found, runs = pc.leak_percent(phases, 0)
+    assert runs == 2
+    assert found == pytest.approx(2.0, abs=1e-6)
