@@ -47,3 +47,51 @@ Sequencer reset test left every output unknown
 
 The Icarus reset test declared rst_n low from time zero, so no falling edge reached the registers and every output
 stayed unknown. The testbench now drives rst_n high and then low at 2 ns.
+
+Comparator tail current followed the output
+-------------------------------------------
+
+A mirror-loaded first stage fed a second stage whose common node moved between the two output states, so the tail
+current changed with the output. Both stages now have symmetric loads (PMOS diodes with cross-coupled PMOS at half
+their width) and an NMOS cascode on each tail with its gate on vref.
+
+Comparator tail without a cascode
+---------------------------------
+
+The first-stage tail's current followed the input pair's common source as the bank ramped, which gave about 2 fC of
+cycle charge between a light and a heavy load. The vref-gated cascode holds the tail current through the ramp.
+
+Comparator crowbar current above vref
+-------------------------------------
+
+With diode loads alone the gain was too low, so 50 mV above vref the output stage drew crowbar current (22.6 uA
+against 13.7 uA below vref, 48 fC a cycle). The cross-coupled loads pin the off side to vdd, so both stages steer
+fully.
+
+False done at enable
+--------------------
+
+The second stage turned on while the first stage's common source still fell from its floating level, and done rose
+at en. The output ratios were made symmetric so that neither side is favoured while the first stage settles.
+
+Comparator offset from narrow devices
+-------------------------------------
+
+Output mirror ratios set by device width alone gave 10 to 25 mV of systematic offset through narrow-width effects.
+The ratios are now set with unit fingers (ng=6). The stage-2 pair at L = 0.15 um had a high threshold from its halo
+implants and crushed its tail at slow_cold and 1.08 V, so it was lengthened to 0.4 um and widened.
+
+Handover figure taken from start-up
+-----------------------------------
+
+The first handover figure of the headroom bench read an overlap of 8 ns, because it took the start-up phases, when
+vdde was still at 0.3 V and the vdde-powered drivers were slow, and because the vdde-side switch alone no longer
+marks a supply path once it is closed through recharge. The figure now takes the higher of the two gate voltages of
+each path, over the same last three cycles as vdde_min_v.
+
+Transition phases in the leakage fit
+------------------------------------
+
+The first equalize figure read 10.6 %, because the fit of one range took in the phase in which the range switches
+move, whose rail charge carries their gate charge once. Phases in which any hi line moves are now left out, and so
+are the first phases of each run, whose lagged loads belong to the other range.

@@ -29,7 +29,59 @@ engine stand-in and the sequencer's output buffers) and was printed by `signoff 
 which is not written yet. The corner figures come from the last whole `signoff run`; a row that is unmet there stands
 in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+Figures from the whole `signoff run` of this revision (schematic netlists, corners typical, slow_cold, slow_hot and
+fast_cold, five fixed-seed mismatch samples at typical where the row asks for them). Worst means the worst corner
+or sample; "unmet" rows stand in `signoff/pending` with their reason.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical: data-dependent rail charge, both ranges | at most 2 % | 0.95 % | typical | met |
+| function | at most 2 % | 0.95 % | typical (0.53 % fast_cold, 0.82 % slow_hot) | unmet: slow_cold does not simulate |
+| (1) step_high, 1 pC step, high range | at most 20 fC | 3.5 fC | fast_cold | unmet: slow_cold does not simulate |
+| (1) step_high_mismatch | at most 20 fC | 6.9 fC | typical, sample 2 | met |
+| (1) step_high_stretch | at most 10 fC | 3.5 fC | fast_cold | printed only |
+| (2) step_low, 0.25 pC step, low range | at most 5 fC | 2.2 fC | fast_cold | unmet: slow_cold does not simulate |
+| (2) step_low_mismatch | at most 5 fC | 5.46 fC | typical, sample 2 | missed |
+| (3) headroom, lowest vdde at full load and 1.08 V | at least 0.80 V | 0.800 V | fast_cold, low range | unmet: slow_cold does not simulate |
+| (3) headroom_mismatch | at least 0.80 V | 0.822 V | typical, low range | met |
+| (4) startup_rail | at most 1000 ns | 1252 ns | slow_cold, low range | missed at slow_cold; 355 to 553 ns elsewhere |
+| (4) startup_charge | at most 2 % | 0.49 % | slow_cold, low range | unmet: slow_cold high range does not simulate |
+| (4) startup_rail_mismatch | at most 1000 ns | 453 ns | typical | met |
+| (4) startup_charge_mismatch | at most 2 % | 1.49 % | typical, high range, sample 1 | met |
+| (5) rail_current, high range, 1.2 V | at most 130 uA | 84 uA | typical | met |
+| (6) model_slope_high, model_slope_low | at most 0.02 | none | | unmet: no model yet |
+| (7) model_agreement | at most 10 fC | none | | unmet: no model yet |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
+| sequencer_routing, sequencer_setup, sequencer_hold | 0 / at least 0 ns | none | | unmet: no flow script yet |
+
+Project rows, from the same run:
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| step_high_load, measured step | 0.95 to 1.05 | 1.053 | slow_hot | missed; no value at slow_cold |
+| step_low_load, measured step | 0.95 to 1.05 | 0.81 | fast_cold | missed, the codes were set from the high range |
+| headroom_load, measured load | at least 1.0 | 1.06 | fast_cold, high range | unmet: slow_cold does not simulate |
+| headroom_handover, supply path gap | at least 0.05 ns | 0.34 ns | typical, sample 5 | unmet: slow_cold does not simulate |
+| charge_floor, step_null | at most 1 fC | 0.039 fC | typical | met |
+| alarm_dead_input | at most 400 ns | 150 ns | every simulated corner | unmet: slow_cold does not simulate |
+| comparator_delay | at most 2 ns | 3.49 ns | slow_cold | missed |
+| comparator_state_current | at most 0.03 uA | 0.048 uA | slow_hot | missed |
+| comparator_start_charge | at most 0.5 fC | 4.4 fC | slow_hot | missed |
+| recharge_switch | at most 1500 Ohm | 1002 Ohm | slow_hot | met |
+| supply_pair | at most 450 Ohm | 622 Ohm | slow_cold | missed |
+| range_switch | at most 100 Ohm | 78 Ohm | slow_cold | met |
+| supply_gate_charge | at most 60 fC | 59.5 fC | fast_cold | met |
+| recharge_leakage | at most 0.5 fC | 0.095 fC | slow_hot | met |
+| dead_time_min, dead_time_max | 0.2 to 1 ns | 0.46 to 0.65 ns | typical, slow_cold | met |
+| dead_time_current | at most 3 uA | 0.73 uA | fast_cold | met |
+
+At slow_cold (ss, 1.08 V, -40 C) ngspice's operating point of the whole circuit diverges to NaN in its first
+iteration, so none of the whole-circuit rows has a figure there, except the low-range start-up, whose initial
+conditions let it converge. The same circuit converges with typical transistors at -40 C and with slow transistors
+at 27 C. A start from zero (`uic`) got past the operating point in a 5 ns trial and has not been run further.
+
+The planted fault (tests/faults/range_sink_tenth.patch, the 60 uA range mirror drawn at a tenth of its width) fails
+function_typical, as it must.
 
 ## Use
 
@@ -82,4 +134,9 @@ controls, by scripts/phase_charge.py from the waveform that the deck writes.
 
 ## Simulation cost
 
-CPU_TIME_NOTE
+The whole `signoff run` of this revision took 74 minutes of wall time on 8 cores from a clean clone, of which the
+specification rows took 55 minutes (3291 s) for about 143 us of whole-circuit transients, so about 3.4 CPU-minutes
+for each simulated microsecond against the plan's 0.8. One 4 us equalize run at typical took about 15 minutes with
+seven other runs beside it. The planted fault reran function_typical in 764 s. ngspice spends most of that time
+evaluating the PSP transistors (matrix load) at 17,000 to 20,000 time points a microsecond, and the engine stand-in's
+bursts alone cost about a third of it (a 600 ns trial without the engine took 52 s against 82 s).
