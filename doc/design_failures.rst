@@ -95,3 +95,13 @@ Transition phases in the leakage fit
 The first equalize figure read 10.6 %, because the fit of one range took in the phase in which the range switches
 move, whose rail charge carries their gate charge once. Phases in which any hi line moves are now left out, and so
 are the first phases of each run, whose lagged loads belong to the other range.
+
+Operating point at slow_cold
+----------------------------
+
+At slow_cold (ss, 1.08 V, -40 C) ngspice's operating point of the whole circuit goes to NaN in its first iteration,
+and gmin and source stepping fail after it, so every whole-circuit bench but the low-range start-up (whose initial
+conditions carry it) stops there. It converges with typical transistors at -40 C, with slow transistors at 27 C, and
+without the kit's poly resistor in eq_bias just the same, so the cause is not yet found. A transient started from
+zero (``uic``) ran past the operating point in a 5 ns trial. It has not replaced the operating point yet, because it
+changes the start of every bench at every corner, and the rows stay open in ``signoff/pending``.

@@ -30,9 +30,10 @@ First review
      - serious
      - hi is changed by the sequencer only at the start of a discharge (join) or of a recharge (release) of its own
        cell. Every enable starts with one phase in which all three cells discharge with hi high.
-     - range bench: enable in the low range from empty banks, six changes 700 ns apart, so that each direction meets
-       each phase position, at full low-range load and 1.08 V, at typical, slow_cold and fast_cold. It prints
-       ``vdde_min_v``, ``bank_min_v`` and ``q_dev_pct``. equalize also changes range both ways.
+     - range bench (``make range``): enable in the low range from empty banks, six changes 700 ns apart, so that
+       each direction meets each phase position, at full low-range load and 1.08 V, at typical, slow_cold and
+       fast_cold. It prints ``vdde_min_v``, ``bank_min_v`` and ``q_dev_pct``. It has not been run yet and is listed
+       in ``signoff/pending``. equalize changes range both ways at every corner.
    * - R3
      - The engine's charge arrives in 1 ns bursts after its rising clock edges, which a slow supply switch cannot pass.
      - serious
@@ -96,12 +97,13 @@ Second review
      - serious
      - The vdde reservoir is 10 pF instead of 4 pF, so the supply pair is sized for at most 150 Ohm and its vdde-side
        gate charge is counted in the headroom (``q_gate_vdde_fc`` of the switches bench).
-     - headroom at every corner in both ranges; switches bench.
+     - headroom at every corner in both ranges (no value at slow_cold yet, where the operating point fails);
+       switches bench (``supply_pair``, ``supply_gate_charge``).
    * - 2
      - With range_req low at enable, cell a recharged 2 pF before its 6 pF part had ever been joined and discharged.
      - serious
      - Every enable starts with one phase in which all three cells discharge with hi high.
-     - range bench starts in the low range from empty banks; sequencer testbench.
+     - sequencer testbench; range bench (starts in the low range from empty banks), not run yet.
    * - 3
      - A disable after a supply phase left a bank holding engine data, and the next enable recharged it.
      - serious
@@ -125,4 +127,4 @@ Second review
      - serious
      - The sequencer starts the sink on the first rising clock edge of the discharge phase, 16.7 ns after t0. The
        longest discharge, 70 ns, still ends 87 ns after t0.
-     - range bench; comparator bench (settling).
+     - sequencer testbench (``snk`` timing); comparator bench (``settle_ok``); range bench, not run yet.

@@ -21,17 +21,27 @@ same charge from vdd whatever the engine used.
             eq_comparator (two-stage, NMOS input pair, steered second stage) -> done -> eq_sink
 ```
 
+## Design
+
+Every control of a cell falls at the phase boundary and rises 0.4 to 0.7 ns later (eq_dead_time), so no two switches
+that must not conduct together ever do. The supply path is a series pair. Its bank-side PMOS, driven from vdd, only
+moves while its channel sits at vref or at vdd, so its gate charge carries no data. Its vdde-side PMOS is driven from
+vdde and stays closed through recharge and supply, so the node between the two rests on vdde whenever the bank is
+cut off. A 10 pF reservoir on vdde carries the engine's clock-edge bursts and the handover gap. The sink starts on
+the first rising clock edge of the discharge phase, 16.7 ns after the boundary, when the comparator has settled, and
+its switch sits below its cascode. The comparator's second stage steers a constant tail current, so its supply
+current does not depend on when it trips. Every enable starts with one phase in which all three cells discharge with
+their 6 pF parts joined, and a disable ends with one phase in which all three cells discharge, so no bank enters a
+recharge holding the engine's data. doc/design_review.rst keeps the review of the plan and what covers each finding.
+
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, kit stdcells for the
-engine stand-in and the sequencer's output buffers) and was printed by `signoff sim signoff/nelvane.toml BENCH
---corner typical`. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the model,
-which is not written yet. The corner figures come from the last whole `signoff run`; a row that is unmet there stands
-in `signoff/pending` with its reason.
-
-Figures from the whole `signoff run` of this revision (schematic netlists, corners typical, slow_cold, slow_hot and
-fast_cold, five fixed-seed mismatch samples at typical where the row asks for them). Worst means the worst corner
-or sample; "unmet" rows stand in `signoff/pending` with their reason.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads, and kit stdcells for the
+engine stand-in and the sequencer's output buffers). No block is drawn yet, so no figure comes from an extracted
+layout, and none comes from the model, which is not written yet. The figures were printed by the whole
+`signoff run signoff/nelvane.toml` of this revision from a clean clone (corners typical, slow_cold, slow_hot and
+fast_cold, five fixed-seed mismatch samples at typical where a row asks for them). Worst means the worst corner or
+sample. An unmet row stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -131,6 +141,7 @@ controls, by scripts/phase_charge.py from the waveform that the deck writes.
 | comparator, switches, dead_time | block rows | delay, state current, start charge; on-resistances, gate charge, leakage; dead times and current |
 | range | make range | vdde_min_v, bank_min_v at each discharge start after the range joins, q_dev_pct per range |
 | sequencer | sequencer rows | failures and unknown_outputs of the Icarus bench |
+| sequencer_demo | run by hand | the co-simulated sequencer alone with its bridges and buffers, phase order and alarm |
 
 ## Simulation cost
 
