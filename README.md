@@ -145,7 +145,8 @@ controls, by scripts/phase_charge.py from the waveform that the deck writes.
 
 ## Simulation cost
 
-The whole `signoff run` of this revision took 74 minutes of wall time on 8 cores from a clean clone, of which the
+The first whole `.ci/run` of this design on a clean clone took 74 minutes of wall time on 8 cores, and a second, with
+the pending list complete, took 71 minutes (4283 s) and ended SIGNOFF OPEN. In the first, the
 specification rows took 55 minutes (3291 s) for about 143 us of whole-circuit transients, so about 3.4 CPU-minutes
 for each simulated microsecond against the plan's 0.8. One 4 us equalize run at typical took about 15 minutes with
 seven other runs beside it. The planted fault reran function_typical in 764 s. ngspice spends most of that time
