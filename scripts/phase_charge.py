@@ -104,6 +104,15 @@ class Phases:
         return int(found[0])
 
 
+def step_windows(phases, step_time, cycles=3, settle=1):
+    """The phases before a load step and those after it, cycles whole cycles each, settle cycles apart."""
+    count, step = 3 * cycles, phases.index_at(step_time)
+    after = step + 3 * settle
+    if step < count or after + count > len(phases):
+        raise WaveError(f"the step at phase {step} leaves fewer than {cycles} whole cycles on a side")
+    return slice(step - count, step), slice(after, after + count)
+
+
 def step_figures(phases, step_time, nominal, cycles=3, settle=1):
     """Mean rail charge after a load step less before it, over whole cycles, with the rail windows on the load's.
 
@@ -111,11 +120,9 @@ def step_figures(phases, step_time, nominal, cycles=3, settle=1):
     after-window starts settle cycles after it, once the response has settled. The drift of a window is its last
     cycle's mean rail charge less its first cycle's.
     """
-    count, step = 3 * cycles, phases.index_at(step_time)
-    after = step + 3 * settle
-    if step < count or after + count > len(phases):
-        raise WaveError(f"the step at phase {step} leaves fewer than {cycles} whole cycles on a side")
-    before_window, after_window = slice(step - count, step), slice(after, after + count)
+    before_window, after_window = step_windows(phases, step_time, cycles, settle)
+    step, count = before_window.stop, 3 * cycles
+    after = after_window.start
 
     def drift(window):
         rail = phases.rail[window]
@@ -132,6 +139,41 @@ def step_figures(phases, step_time, nominal, cycles=3, settle=1):
         "drift_after_fc": drift(after_window),
         "i_rail_ua": phases.rail[step - count:after + count].sum() / span / 1e-6,
     }
+
+
+def agreement_figures(phases, model_rail, step_time, cycles=3, settle=1):
+    """Change of the model's rail charge across a load step against the transistors', in the same windows.
+
+    model_rail holds the model's rail charge of each phase of the run, driven by the run's own loads.
+    """
+    model_rail = np.asarray(model_rail, float)
+    if model_rail.shape != phases.rail.shape or not np.all(np.isfinite(model_rail)):
+        raise WaveError(f"the model gives {model_rail.size} finite rail charges for {len(phases)} phases")
+    before, after = step_windows(phases, step_time, cycles, settle)
+    circuit = phases.rail[after].mean() - phases.rail[before].mean()
+    model = model_rail[after].mean() - model_rail[before].mean()
+    return {
+        "dq_circuit_fc": circuit / 1e-15,
+        "dq_model_fc": model / 1e-15,
+        "dq_error_fc": abs(model - circuit) / 1e-15,
+    }
+
+
+def read_charges(path):
+    """One charge a line, in coulombs."""
+    try:
+        values = np.loadtxt(path, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise WaveError(f"{path}: {error}") from None
+    if values.ndim != 1 or not values.size:
+        raise WaveError(f"{path}: one charge a line is expected")
+    return values
+
+
+def write_phases(phases, path):
+    """Start, stop, load and rail charge of each phase, for the model's run."""
+    rows = np.column_stack((phases.start, phases.stop, phases.load, phases.rail))
+    np.savetxt(path, rows, header="start_s stop_s load_c rail_c", comments="")
 
 
 def leak_figures(phases, first, lags=(0, 1, 2, 3), per_unknown=3):
@@ -325,7 +367,7 @@ def cell_figures(waves, level, rail="i(vsupply)", load="i(vload)", control="v(rc
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=("step", "equalize", "startup", "headroom", "range", "reenable", "cell"))
+    parser.add_argument("figure", choices=("step", "agreement", "equalize", "startup", "headroom", "range", "reenable", "cell"))
     parser.add_argument("waves")
     parser.add_argument("--vdd", type=float, required=True, help="logic high level, for the edge threshold")
     parser.add_argument("--step-ns", type=float, help="step: a moment inside the first phase at the new load")
@@ -334,6 +376,8 @@ def main(argv=None):
     parser.add_argument("--first-ns", type=float, default=0, help="equalize, range: what comes before this is left out")
     parser.add_argument("--enable-ns", type=float, nargs="+", help="startup: moment of enable; reenable: two moments")
     parser.add_argument("--gates", nargs="*", default=[], help="headroom: gate columns of the vdde-side switches")
+    parser.add_argument("--phases-out", help="step: file for each phase's start, stop, load and rail charge")
+    parser.add_argument("--model-rail", help="agreement: the model's rail charge of each phase, one a line")
     args = parser.parse_args(argv)
     level = args.vdd / 2
     try:
@@ -341,7 +385,14 @@ def main(argv=None):
         if args.figure == "step":
             if args.step_ns is None or not args.nominal_pc:
                 raise WaveError("step needs --step-ns and --nominal-pc")
-            found = step_figures(Phases(waves, level), args.step_ns * 1e-9, args.nominal_pc * PICO)
+            phases = Phases(waves, level)
+            found = step_figures(phases, args.step_ns * 1e-9, args.nominal_pc * PICO)
+            if args.phases_out:
+                write_phases(phases, args.phases_out)
+        elif args.figure == "agreement":
+            if args.step_ns is None or not args.model_rail:
+                raise WaveError("agreement needs --step-ns and --model-rail")
+            found = agreement_figures(Phases(waves, level), read_charges(args.model_rail), args.step_ns * 1e-9)
         elif args.figure == "equalize":
             phases = Phases(waves, level)
             found = leak_figures(phases, int(np.searchsorted(phases.start, args.first_ns * 1e-9)))

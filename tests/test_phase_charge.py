@@ -430,3 +430,56 @@ def test_cell_command_prints_and_fails_on_a_missing_column(tmp_path):
     del waves["i(vload)"]
     done = run("cell", write(waves, tmp_path / "short.dat"), "--vdd", VDD)
     assert done.returncode != 0 and "i(vload)" in done.stderr
+
+
+def step_run(size=30e-15):
+    loads = [0.5e-12] * 20 + [1.5e-12] * 20
+    return pc.Phases(synthetic(loads, lambda n: 3.6e-12 + (size if n >= 20 else 0.0)), VDD / 2)
+
+
+@pytest.mark.parametrize("model_size, error", [(20e-15, 10), (40e-15, 10), (60e-15, 30), (-30e-15, 60)])
+def test_agreement_known_error_of_size_and_sign(model_size, error):
+    phases = step_run()
+    model = np.full(len(phases), 3.5e-12) + np.where(np.arange(len(phases)) >= 20, model_size, 0.0)
+    found = pc.agreement_figures(phases, model, 20.5 * PHASE)
+    assert found["dq_circuit_fc"] == pytest.approx(30, rel=1e-4)
+    assert found["dq_error_fc"] == pytest.approx(error, rel=1e-3)
+
+
+def test_agreement_sees_a_model_one_phase_early():
+    phases = step_run()
+    model = 3.6e-12 + np.where(np.arange(len(phases)) >= 19, 30e-15, 0.0)
+    assert pc.agreement_figures(phases, model, 20.5 * PHASE)["dq_error_fc"] == pytest.approx(30 / 9, rel=1e-3)
+
+
+def test_agreement_refuses_a_model_of_another_length():
+    phases = step_run()
+    with pytest.raises(pc.WaveError):
+        pc.agreement_figures(phases, np.full(len(phases) - 1, 3.6e-12), 20.5 * PHASE)
+    with pytest.raises(pc.WaveError):
+        pc.agreement_figures(phases, np.full(len(phases), np.nan), 20.5 * PHASE)
+
+
+def test_step_writes_phases_and_agreement_reads_the_model(tmp_path):
+    loads = [0.5e-12] * 20 + [1.5e-12] * 20
+    path = write(synthetic(loads, lambda n: 3.6e-12 + (30e-15 if n >= 20 else 0.0)), tmp_path / "waves.dat")
+    table = tmp_path / "phases.txt"
+    done = run("step", path, "--vdd", VDD, "--step-ns", 2050, "--nominal-pc", 1, "--phases-out", table)
+    assert done.returncode == 0, done.stderr
+    written = np.loadtxt(table, skiprows=1)
+    assert written[:39, 2] == pytest.approx(loads[:39], rel=1e-6)
+    model = tmp_path / "model.txt"
+    np.savetxt(model, written[:, 3] + np.where(np.arange(len(written)) >= 20, 10e-15, 0.0))
+    done = run("agreement", path, "--vdd", VDD, "--step-ns", 2050, "--model-rail", model)
+    assert done.returncode == 0, done.stderr
+    assert "dq_error_fc = 10" in done.stdout
+
+
+def test_agreement_fails_on_a_missing_or_garbled_model(tmp_path):
+    loads = [0.5e-12] * 20 + [1.5e-12] * 20
+    path = write(synthetic(loads, lambda n: 3.6e-12), tmp_path / "waves.dat")
+    model = tmp_path / "model.txt"
+    assert run("agreement", path, "--vdd", VDD, "--step-ns", 2050, "--model-rail", model).returncode != 0
+    model.write_text("3.6e-12\nnot-a-charge\n")
+    assert run("agreement", path, "--vdd", VDD, "--step-ns", 2050, "--model-rail", model).returncode != 0
+    assert run("agreement", path, "--vdd", VDD, "--step-ns", 2050).returncode != 0
