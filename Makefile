@@ -5,7 +5,7 @@ LEAVES := eq_bias eq_dead_time eq_switches eq_cap_bank eq_sink eq_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist cosim layout picture patterns test equalize range crossings clean
+.PHONY: all netlist cosim layout picture patterns test equalize range crossings flow clean
 
 all: netlist cosim
 
@@ -64,6 +64,10 @@ picture: layout
 crossings: all layout
 	signoff sim benches/crossings.toml comparator switches dead_time sink coupling headroom \
 	  --corner slow_cold_bcs,fast_hot_low,typical_wcs_high --samples 0 --out build/signoff/crossings
+
+# the sequencer through the stock OpenROAD flow, work folders in build/flow
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build

@@ -77,7 +77,7 @@ stands in `signoff/pending` with its reason.
 | (6) model_slope_high, model_slope_low | at most 0.02 | none | | | unmet: no model yet |
 | (7) model_agreement | at most 10 fC | none | | | unmet: no model yet |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | Icarus | | met |
-| sequencer_routing, sequencer_setup, sequencer_hold | 0 / at least 0 ns | none | | | unmet: no flow script yet |
+| sequencer_routing, sequencer_setup, sequencer_hold | 0 / at least 0 ns | not in this run (see Sequencer flow) | | | |
 
 Project rows, from the same run:
 
@@ -126,6 +126,37 @@ the fault was caught. tests/faults/tie_ring_ntap_side.patch (see Kit rules) was 
 tests/faults/range_sink_tenth.patch draws the sink's range mirror at a tenth of its width in the schematic, which no
 bench simulates since the sink is simulated from its layout, so function_typical stayed met and the fault stands in
 `signoff/pending` as a miss.
+
+tests/faults/hi_mid_phase.patch gives the sequencer's hi its own register, which loads on every falling clock edge
+instead of only at the phase boundary. Applied by hand to a copy of the project, it made tests/sequencer/run.sh
+print `failures = 168` (0 without it), so sequencer_bench catches it. It has not yet been through `signoff run`.
+
+## Sequencer flow
+
+eq_sequencer is placed and routed by the stock OpenROAD flow scripts on ihp-sg13g2 (flow/config.mk), and
+flow/run.sh runs the flow in build/flow and prints the figures of the rows sequencer_routing, sequencer_setup and
+sequencer_hold. The clock is constrained at 33.333 ns (30 MHz) with 0.25 ns of uncertainty, and every other input and
+every output has a delay of 20 % of the period against the rising edge (flow/eq_sequencer.sdc). The flow repairs the
+design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a hold margin of 0.2 ns. The routed
+design is then timed by flow/corner_timing.tcl, one corner to an OpenROAD session, on the parasitics that OpenRCX
+extracted from it, with a derate of 0.95 on early and 1.05 on late paths. scripts/flow_figures.py reads the reports.
+
+| Figure | Contents |
+|---|---|
+| violations | entries of the detailed router's DRC report, nets that break the antenna rule, and pins and nets over the Liberty max slew, max capacitance or max fanout at the worse corner for each kind |
+| setup_slack_ns | worst setup slack over both corners |
+| hold_slack_ns | worst hold and removal slack over both corners |
+
+The flow's own `make lvs` fails as installed and is not run.
+
+`signoff sim signoff/nelvane.toml sequencer_flow --corner typical` printed the figures below from the routed layout
+with extracted parasitics. The run took 2 minutes of wall time on two threads.
+
+| Row | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+| sequencer_routing | 0 | 0 violations | | met |
+| sequencer_setup | at least 0 ns | 7.174 ns | slow | met |
+| sequencer_hold | at least 0 ns | 0.176 ns | fast | met |
 
 ## Layout
 
@@ -419,6 +450,7 @@ project needs. Only a last line of
 | `make picture` | writes doc/eq_cell_blocks.png from the built layouts |
 | `signoff sim signoff/nelvane.toml kit_rules` | builds the layouts and prints the kit rule figures with their rows |
 | `make test` | runs the tests of the measurement scripts and the sequencer's self-checking Icarus bench |
+| `make flow` | runs the sequencer through the stock OpenROAD flow in build/flow and prints its violations and slacks |
 | `make range` | runs the range-change bench at typical, slow_cold and fast_cold (too long for every landing) |
 | `make crossings` | runs the block benches, coupling and headroom at the three crossings of the specification's ranges that no locked corner holds (benches/crossings.toml), outside CI |
 | `signoff run signoff/nelvane.toml` | every row at every corner, with mismatch, and the planted fault |
@@ -434,10 +466,11 @@ project needs. Only a last line of
 | spice/ | eq_cell.spice and eq_core.spice, hand-written |
 | rtl/ | eq_sequencer.sv and the d_cosim wrapper with one input and one output vector |
 | benches/ | ngspice decks, the engine stand-in, the sequencer's co-simulation subcircuit and the kit rules' command bench |
-| scripts/ | phase_charge.py (per-phase and per-cycle charge figures), patterns.py (engine data, the generator of tests/cases/patterns), kit_rules.py (LU.b and the wide-line spacing rules measured on a GDS) and layout_png.py (the picture of the drawn blocks) |
+| scripts/ | phase_charge.py (per-phase and per-cycle charge figures), patterns.py (engine data, the generator of tests/cases/patterns), kit_rules.py (LU.b and the wide-line spacing rules measured on a GDS), flow_figures.py (the sequencer flow's figures from its reports) and layout_png.py (the picture of the drawn blocks) |
+| flow/ | the stock flow's configuration, constraints and track and routing settings for the sequencer, run.sh and corner_timing.tcl |
 | signoff/ | nelvane.limits.toml and nelvane_cell.limits.toml (copies of the lock), nelvane.toml, nelvane_cell.toml, pending |
 | doc/ | design review table, design failure notes and the picture of the drawn blocks |
-| tests/ | tests of the scripts, the sequencer bench, cases/patterns (written by scripts/patterns.py), cases/kit_rules (the generator of the kit rules' GDS cases), faults/ |
+| tests/ | tests of the scripts, the sequencer bench, cases/patterns (written by scripts/patterns.py), cases/kit_rules (the generator of the kit rules' GDS cases), cases/flow (corner reports written by flow/run.sh and a DRC report in the router's format), faults/ |
 
 ## Benches
 
@@ -463,6 +496,7 @@ controls, by scripts/phase_charge.py from the waveform that the deck writes.
 | comparator, switches, dead_time | block rows | delay, state current, start charge; on-resistances, gate charge, the recharge switch's leakage change and the open range switch's leakage; dead times and current |
 | range | make range | vdde_min_v, bank_min_v at each discharge start after the range joins, q_dev_pct per range |
 | sequencer | sequencer rows | failures and unknown_outputs of the Icarus bench |
+| sequencer_flow | sequencer_routing, sequencer_setup, sequencer_hold | violations, setup_slack_ns and hold_slack_ns of the routed sequencer (see Sequencer flow) |
 | kit_rules | kit rule rows | one violation count per rule on every drawn layout (see Layout) |
 | cell (nelvane_cell.toml) | cell_function | leak_pct: change of one cell's rail charge a cycle between settled cycles at two load levels, as a share of the change of its load charge (see Drawn cell) |
 | sequencer_demo | run by hand | the co-simulated sequencer alone with its bridges and buffers, phase order and alarm |
