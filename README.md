@@ -150,7 +150,7 @@ extracted from it, with a derate of 0.95 on early and 1.05 on late paths. script
 The flow's own `make lvs` fails as installed and is not run.
 
 `signoff sim signoff/nelvane.toml sequencer_flow --corner typical` printed the figures below from the routed layout
-with extracted parasitics. The run took 2 minutes of wall time on two threads.
+with extracted parasitics. Two runs took 2 min 2 s and 2 min 20 s of wall time on two threads.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
