@@ -5,7 +5,7 @@ LEAVES := eq_bias eq_dead_time eq_switches eq_cap_bank eq_sink eq_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist cosim layout picture patterns test equalize range crossings clean
+.PHONY: all netlist cosim layout picture plots patterns test equalize range crossings clean
 
 all: netlist cosim
 
@@ -40,6 +40,10 @@ build/cosim/eq_sequencer.so: $(COSIM_SOURCES)
 	  $(COSIM_SOURCES:%=$(CURDIR)/%)
 	mv build/cosim/.so $@
 	@test -s $@
+
+# plots of the datasheet from the specification runs of signoff, committed in doc/
+plots:
+	python3 scripts/datasheet_plots.py build/signoff/nelvane/spec --out doc
 
 # engine patterns are committed; this rewrites them from their generator
 patterns:

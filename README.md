@@ -47,6 +47,9 @@ start phase. A disable ends with one phase in which all three cells discharge, s
 the engine's data. doc/design_review.rst keeps the review of the plan and what covers each finding, and
 doc/design_failures.rst the failures met on the way.
 
+The datasheet (doc/datasheet.rst) describes the IP for an SoC integrator: pins, timing, operating conditions, every
+locked row with its source and run, and plots of the rail charge, headroom and start-up.
+
 ## Results
 
 The figures below were printed by the whole `signoff run signoff/nelvane.toml` in `.ci/run` on a clean clone of
@@ -406,7 +409,7 @@ The run ended SIGNOFF PASS. ngspice reported 113 to 131 s of analysis time for e
 ## Use
 
 The project needs the kit under `PDK_ROOT` (ihp-sg13g2), ngspice with Verilator for d_cosim, xschem, Icarus Verilog,
-Python 3 with NumPy, pytest and KLayout's module (`python3 -m pip install numpy pytest klayout`), Magic for the layout, and `signoff`, the sign-off command that the
+Python 3 with NumPy, pytest, matplotlib and KLayout's module (`python3 -m pip install numpy pytest klayout matplotlib`), Magic for the layout, and `signoff`, the sign-off command that the
 project needs. Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything unmet is listed in
 `signoff/pending`.
@@ -417,6 +420,7 @@ project needs. Only a last line of
 | `make equalize` | runs the main job, the whole circuit with pseudo-random engine data at typical, and prints its figures |
 | `make layout` | draws every script in layout/ in Magic into build/layout |
 | `make picture` | writes doc/eq_cell_blocks.png from the built layouts |
+| `make plots` | writes the datasheet's plots into doc/ from the run folders in build/signoff/nelvane/spec |
 | `signoff sim signoff/nelvane.toml kit_rules` | builds the layouts and prints the kit rule figures with their rows |
 | `make test` | runs the tests of the measurement scripts and the sequencer's self-checking Icarus bench |
 | `make range` | runs the range-change bench at typical, slow_cold and fast_cold (too long for every landing) |
@@ -434,10 +438,10 @@ project needs. Only a last line of
 | spice/ | eq_cell.spice and eq_core.spice, hand-written |
 | rtl/ | eq_sequencer.sv and the d_cosim wrapper with one input and one output vector |
 | benches/ | ngspice decks, the engine stand-in, the sequencer's co-simulation subcircuit and the kit rules' command bench |
-| scripts/ | phase_charge.py (per-phase and per-cycle charge figures), patterns.py (engine data, the generator of tests/cases/patterns), kit_rules.py (LU.b and the wide-line spacing rules measured on a GDS) and layout_png.py (the picture of the drawn blocks) |
+| scripts/ | phase_charge.py (per-phase and per-cycle charge figures), patterns.py (engine data, the generator of tests/cases/patterns), kit_rules.py (LU.b and the wide-line spacing rules measured on a GDS), layout_png.py (the picture of the drawn blocks) and datasheet_plots.py (the datasheet's plots) |
 | signoff/ | nelvane.limits.toml and nelvane_cell.limits.toml (copies of the lock), nelvane.toml, nelvane_cell.toml, pending |
-| doc/ | design review table, design failure notes and the picture of the drawn blocks |
-| tests/ | tests of the scripts, the sequencer bench, cases/patterns (written by scripts/patterns.py), cases/kit_rules (the generator of the kit rules' GDS cases), faults/ |
+| doc/ | datasheet with its plots, design review table, design failure notes and the picture of the drawn blocks |
+| tests/ | tests of the scripts, the sequencer bench, cases/patterns (written by scripts/patterns.py), cases/kit_rules (the generator of the kit rules' GDS cases), cases/datasheet_plots (synthetic run folders, written by its waves.py), faults/ |
 
 ## Benches
 
