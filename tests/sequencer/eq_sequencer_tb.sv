@@ -8,7 +8,7 @@ module eq_sequencer_tb;
     logic       rst_n = 1'b1;
     logic       en = 1'b0;
     logic       range_req = 1'b1;
-    logic [2:0] done = 3'b000;
+    logic [2:0] done;
     logic [2:0] rch, sup, dis, snk, hi;
     logic       alarm, range_ready;
 
@@ -163,21 +163,27 @@ module eq_sequencer_tb;
     always @(posedge clk) #2 compare("after rising edge");
     always @(range_req) #0.5 compare("after range request");
 
-    // comparator stand-in, done rises mid-discharge and falls on recharge
+    // the equalizer's model answers with done; skip_done masks a cell's done to stand for a
+    // comparator that misses its decision
     logic [2:0] skip_done = 3'b000;
-    genvar g;
-    generate
-        for (g = 0; g < 3; g++) begin : comparator
-            always @(posedge dis[g]) begin
-                #(20 + $urandom_range(40));
-                if (dis[g] && !skip_done[g])
-                    done[g] = 1'b1;
-            end
-            always @(posedge rch[g]) begin
-                #3 done[g] = 1'b0;
-            end
-        end
-    endgenerate
+    logic [2:0] model_done;
+    real vdde, q_rail_pc;
+    real q_load_pc = 0.2;
+
+    eq_model equalizer (
+        .vdd(1.2), .vss(0.0), .vdde(vdde), .vref(0.75), .ibias(10.0),
+        .rch_a(rch[0]), .sup_a(sup[0]), .dis_a(dis[0]), .snk_a(snk[0]), .hi_a(hi[0]), .done_a(model_done[0]),
+        .rch_b(rch[1]), .sup_b(sup[1]), .dis_b(dis[1]), .snk_b(snk[1]), .hi_b(hi[1]), .done_b(model_done[1]),
+        .rch_c(rch[2]), .sup_c(sup[2]), .dis_c(dis[2]), .snk_c(snk[2]), .hi_c(hi[2]), .done_c(model_done[2]),
+        .q_load_pc(q_load_pc), .q_rail_pc(q_rail_pc)
+    );
+
+    assign done = model_done & ~skip_done;
+
+    // engine load, up to the low range's full load, new in every phase; its own seed keeps
+    // the bench's other random draws as they were
+    integer load_seed = 11;
+    always @(sup) #5 q_load_pc = ($unsigned($random(load_seed)) % 401) / 1000.0;
 
     // reset test, every output known and low without a clock edge
     task automatic check_reset(input string where);
