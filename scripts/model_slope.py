@@ -78,7 +78,7 @@ def main(argv=None):
         if code != 0:
             return code
         params = out / "params" / "eq_model.params"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
         image = model_run.compile_model(out)
