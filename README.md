@@ -460,6 +460,22 @@ project needs. Only a last line of
 | `signoff run signoff/nelvane.toml` | every row at every corner, with mismatch, and the planted fault |
 | `signoff run -j 4 signoff/nelvane_cell.toml` | DRC, LVS and extraction of the drawn blocks, and the cell bench at every corner in both ranges |
 | `.ci/run` | what CI runs: installs the Python packages, builds, tests, and runs `signoff run` |
+| `signoff sim signoff/nelvane.toml model_slope --corner typical` | simulates the blocks at the corner, writes the model's parameters and runs the model for row 6 |
+
+## Real-number model
+
+model/eq_model.sv is a real-number SystemVerilog model of eq_core with its ports (the analog pins as `real`), and
+two more: `q_load_pc`, the charge that the engine draws from vdde in the current supply phase, and `q_rail_pc`, the
+chip-rail charge of the phase that has just ended. To drop it into an SoC simulation, instantiate `eq_model` in
+place of eq_core beside `eq_sequencer`, connect the sequencer's lines and the done outputs as for the circuit,
+integrate the engine model's vdde current over each supply phase into `q_load_pc`, and pass a parameter file with
+`+eq_params=FILE`. `scripts/model_params.py DIR`, run as a command bench under `signoff` at the corner of interest,
+simulates the blocks and writes DIR/eq_model.params; without a file the model takes its typical defaults. The model
+resolves phases, not the engine's bursts within a phase, so it gives no headroom figure, and it holds no mismatch.
+model/README.rst lists its parameters, where each comes from, and its limits of validity. It compiles in Icarus
+Verilog (`iverilog -g2012`) with no other source, and `scripts/model_run.py` runs it with the sequencer on a file
+of loads, one per phase.
+
 
 ## Repository
 
