@@ -41,8 +41,12 @@ module eq_model (
     real i_cmp_below_ua         = 22.14;
     real q_gate_fc_per_v        = -5.33;
     real q_leak_fc_per_v        = -0.03;
-    real q_rest_low_fc_per_v    = 35.96;
-    real q_rest_high_fc_per_v   = 65.26;
+    real q_rest_low_upper_fc_per_v  = 23.40;
+    real q_rest_low_lower_fc_per_v  = 6.75;
+    real v_rest_break_low_v         = 1.0019;
+    real q_rest_high_upper_fc_per_v = 47.14;
+    real q_rest_high_lower_fc_per_v = 10.52;
+    real v_rest_break_high_v        = 1.0004;
     real q_gate_vdde_fc         = 45.27;
     real c_couple_low_ff        = 25.84;
     real c_couple_high_ff       = 29.63;
@@ -50,6 +54,8 @@ module eq_model (
     real i_bias_static_ua       = 17.0;
     real i_bias_ua              = 10.0;
     real vref_meas_v            = 0.75;
+
+    localparam int PARAMETER_COUNT = 36;
 
     // below this the sink leaves no headroom and the bank never trips
     localparam real V_SINK_FLOOR = 0.1;
@@ -79,8 +85,12 @@ module eq_model (
         else if (name == "i_cmp_below_ua") i_cmp_below_ua = value;
         else if (name == "q_gate_fc_per_v") q_gate_fc_per_v = value;
         else if (name == "q_leak_fc_per_v") q_leak_fc_per_v = value;
-        else if (name == "q_rest_low_fc_per_v") q_rest_low_fc_per_v = value;
-        else if (name == "q_rest_high_fc_per_v") q_rest_high_fc_per_v = value;
+        else if (name == "q_rest_low_upper_fc_per_v") q_rest_low_upper_fc_per_v = value;
+        else if (name == "q_rest_low_lower_fc_per_v") q_rest_low_lower_fc_per_v = value;
+        else if (name == "v_rest_break_low_v") v_rest_break_low_v = value;
+        else if (name == "q_rest_high_upper_fc_per_v") q_rest_high_upper_fc_per_v = value;
+        else if (name == "q_rest_high_lower_fc_per_v") q_rest_high_lower_fc_per_v = value;
+        else if (name == "v_rest_break_high_v") v_rest_break_high_v = value;
         else if (name == "q_gate_vdde_fc") q_gate_vdde_fc = value;
         else if (name == "c_couple_low_ff") c_couple_low_ff = value;
         else if (name == "c_couple_high_ff") c_couple_high_ff = value;
@@ -93,8 +103,10 @@ module eq_model (
     endfunction
 
     // parameter file, "name value" lines, named by +eq_params=FILE
+    // A file must set every parameter exactly once, because a default left in place would mix corners.
     initial begin : read_parameters
         string path, name;
+        string given [$];
         real value;
         integer file, count, lines;
         logic known;
@@ -112,11 +124,15 @@ module eq_model (
                 known = set_parameter(name, value);
                 if (!known)
                     $fatal(1, "eq_model: unknown parameter %s in %s", name, path);
+                foreach (given[seen])
+                    if (given[seen] == name)
+                        $fatal(1, "eq_model: parameter %s set twice in %s", name, path);
+                given.push_back(name);
                 lines++;
             end
             $fclose(file);
-            if (lines == 0)
-                $fatal(1, "eq_model: no parameter in %s", path);
+            if (lines != PARAMETER_COUNT)
+                $fatal(1, "eq_model: %s sets %0d of the %0d parameters", path, lines, PARAMETER_COUNT);
         end
     end
 
@@ -187,6 +203,15 @@ module eq_model (
         vdde -= q_out / (c_b + c_r);
     endtask
 
+    // rest of the cell's charge in fC, one slope above the break and another below it
+    function automatic real rest_charge(input logic high, input real v);
+        real upper, lower, v_break;
+        upper = high ? q_rest_high_upper_fc_per_v : q_rest_low_upper_fc_per_v;
+        lower = high ? q_rest_high_lower_fc_per_v : q_rest_low_lower_fc_per_v;
+        v_break = high ? v_rest_break_high_v : v_rest_break_low_v;
+        return (v >= v_break ? upper : lower) * (v - v_break);
+    endfunction
+
     // discharge: the sink starts after snk, the comparator trips past vref after its delay
     task automatic start_discharge(input integer index);
         v_start[index] = v_bank[index];
@@ -237,9 +262,10 @@ module eq_model (
             q_cmp = i_cmp_above_ua * ($realtime - t_enable[index]);
         q_phase += q_cmp * 1e-15;
 
-        // gate charge, leakage and the rest of the index, against the start of discharge
-        per_volt = q_gate_fc_per_v + q_leak_fc_per_v + (joined[index] ? q_rest_high_fc_per_v : q_rest_low_fc_per_v);
+        // gate charge, leakage and the rest of the cell, against the start of discharge
+        per_volt = q_gate_fc_per_v + q_leak_fc_per_v;
         q_phase += per_volt * 1e-15 * (v_start[index] - v_ref);
+        q_phase += (rest_charge(joined[index], v_start[index]) - rest_charge(joined[index], v_ref)) * 1e-15;
 
         // end of discharge against its start
         if (tripped[index])

@@ -18,7 +18,7 @@ DECKS = ["cell", "comparator", "switches", "coupling"]
 MARKER = -1e29
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 RANGES = ["low", "high"]
-WINDOWS = ["a", "b"]
+WINDOWS = ["a", "b", "c"]
 
 
 class ParameterError(Exception):
@@ -49,20 +49,26 @@ def need(figures, name):
 
 
 def cell_parameters(figures, vref_meas):
-    """Per-range figures of the one-cell transient, fitted linearly on the start of discharge."""
+    """Per-range figures of the one-cell transient against the start of discharge. The paths with their own
+    equation are fitted linearly on the two upper starts, and the cell's whole charge is kept at all three."""
     params = {}
     for range_name in RANGES:
         get = lambda window, item: need(figures, f"cell_{range_name}_{window}_{item}")
         v_start = [get(w, "v_start") for w in WINDOWS]
+        for upper, lower in ((0, 1), (1, 2)):
+            if v_start[upper] - v_start[lower] < 0.02:
+                raise ParameterError(f"{range_name}: starts of discharge {v_start[upper]:.4f} V and "
+                                     f"{v_start[lower]:.4f} V are not 20 mV apart in falling order")
+        if v_start[2] - vref_meas < 0.02:
+            raise ParameterError(f"{range_name}: the lowest start of discharge {v_start[2]:.4f} V is not 20 mV "
+                                 f"above vref")
         span = v_start[0] - v_start[1]
-        if abs(span) < 0.02:
-            raise ParameterError(f"{range_name}: the two starts of discharge are only {span:.4f} V apart")
-        v_ref = sum(v_start) / 2
+        v_ref = (v_start[0] + v_start[1]) / 2
 
         # bank capacitance from the charge it hands to the engine rail; the difference of the two
         # windows drops the vdde-side driver's gate charge, which the rail also carries
-        drop = [get(w, "v_before_supply") - get(w, "v_start") for w in WINDOWS]
-        handed = [-get(w, "q_supply") for w in WINDOWS]
+        drop = [get(w, "v_before_supply") - get(w, "v_start") for w in WINDOWS[:2]]
+        handed = [-get(w, "q_supply") for w in WINDOWS[:2]]
         if abs(drop[1] - drop[0]) < 0.02:
             raise ParameterError(f"{range_name}: the bank's two supply phases dropped it by the same amount")
         c_bank = (handed[1] - handed[0]) / (drop[1] - drop[0])
@@ -76,13 +82,15 @@ def cell_parameters(figures, vref_meas):
 
         params[f"c_bank_{range_name}_pf"] = c_bank * 1e12
         params[f"v_start_ref_{range_name}_v"] = v_ref
-        params[f"t_sink_{range_name}_ns"] = sum(t_sink) / 2 * 1e9
-        params[f"t_done_{range_name}_ns"] = sum(t_done) / 2 * 1e9
+        params[f"t_sink_{range_name}_ns"] = (t_sink[0] + t_sink[1]) / 2 * 1e9
+        params[f"t_done_{range_name}_ns"] = (t_done[0] + t_done[1]) / 2 * 1e9
         params[f"t_done_{range_name}_ns_per_v"] = (t_done[0] - t_done[1]) / span * 1e9
-        params[f"end_offset_{range_name}_v"] = sum(v_end) / 2 - vref_meas
+        params[f"end_offset_{range_name}_v"] = (v_end[0] + v_end[1]) / 2 - vref_meas
         params[f"end_{range_name}_per_v"] = (v_end[0] - v_end[1]) / span
-        params[f"q_cell_{range_name}_fc_per_v"] = (drawn[0] - drawn[1]) / span * 1e15
-        params[f"i_cell_{range_name}_ua"] = -sum(get(w, "i_supply") for w in WINDOWS) / 2 * 1e6
+        params[f"q_cell_{range_name}_upper_fc_per_v"] = (drawn[0] - drawn[1]) / span * 1e15
+        params[f"q_cell_{range_name}_lower_fc_per_v"] = (drawn[1] - drawn[2]) / (v_start[1] - v_start[2]) * 1e15
+        params[f"v_rest_break_{range_name}_v"] = v_start[1]
+        params[f"i_cell_{range_name}_ua"] = -(get("a", "i_supply") + get("b", "i_supply")) / 2 * 1e6
     return params
 
 
@@ -115,14 +123,16 @@ def parameters(figures):
     params["c_couple_high_ff"] = need(figures, "coupling_c_high") * 1e15
     params["c_rail_pf"] = need(figures, "coupling_c_reservoir") * 1e12
 
-    # the cell's own charge against its start that the named paths leave
+    # the cell's own charge against its start that the named paths leave, on each side of the middle start
     for range_name in RANGES:
         c_bank = params[f"c_bank_{range_name}_pf"] * 1e-12
         named = (-c_bank * params[f"end_{range_name}_per_v"]
                  + (params["i_cmp_above_ua"] - params["i_cmp_below_ua"]) * 1e-6
                  * params[f"t_done_{range_name}_ns_per_v"] * 1e-9
                  + (params["q_gate_fc_per_v"] + params["q_leak_fc_per_v"]) * 1e-15)
-        params[f"q_rest_{range_name}_fc_per_v"] = params[f"q_cell_{range_name}_fc_per_v"] - named * 1e15
+        for side in ("upper", "lower"):
+            params[f"q_rest_{range_name}_{side}_fc_per_v"] = (params[f"q_cell_{range_name}_{side}_fc_per_v"]
+                                                             - named * 1e15)
 
     # static supply current, one cell simulation holds a cell and its own eq_bias
     i_bias = -need(figures, "bias_i_supply") * 1e6
@@ -134,7 +144,8 @@ def parameters(figures):
 
 
 # figures of the cell simulation that the model does not read, kept beside its parameters
-CHECKS = ["q_cell_low_fc_per_v", "q_cell_high_fc_per_v", "i_cell_low_ua", "i_cell_high_ua"]
+CHECKS = ["q_cell_low_upper_fc_per_v", "q_cell_low_lower_fc_per_v", "q_cell_high_upper_fc_per_v",
+          "q_cell_high_lower_fc_per_v", "i_cell_low_ua", "i_cell_high_ua"]
 
 
 def deck_text(name, header, netlist):

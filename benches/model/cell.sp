@@ -1,8 +1,8 @@
 * one eq_cell in each range: end of discharge, trip and cell charge against the start of discharge
 * the driver adds the corner header, the cell netlists, the stdcells and eq_cell before this body
 
-* the bank starts its discharges from two engine rail levels, vdde_a and vdde_b
-.param vdde_a='vdd-0.05' vdde_b='vdd-0.2' e=0.2n
+* the bank starts its discharges from three engine rail levels, vdde_a to vdde_c
+.param vdde_a='vdd-0.05' vdde_b='vdd-0.2' vdde_c='vdd-0.3' e=0.2n
 
 vsup_src sup_src 0 pulse(0 {vdd} 1n {e} {e} {100n-e} 300n)
 vdis_src dis_src 0 pulse(0 {vdd} 100n {e} {e} {100n-e} 300n)
@@ -18,9 +18,10 @@ xbuf_rch rch rch_src logic 0 sg13g2_buf_1
 xbuf_hi hi hi_src logic 0 sg13g2_buf_1
 xbuf_lo lo lo_src logic 0 sg13g2_buf_1
 
-* engine rail held by a source and moved only in recharge phases outside both windows, so that
-* its coupling to vdd stays out of the windows' charge
-vrail rail 0 pwl(0 {vdde_b} 250n {vdde_b} 260n {vdde_a} 850n {vdde_a} 860n {vdde_b})
+* engine rail held by a source; it moves early in the supply phase of the cycle before each window,
+* outside every window, so that its coupling to vdd is not counted and the cycle before a window
+* already discharges from the window's own level
+vrail rail 0 pwl(0 {vdde_a} 610n {vdde_a} 620n {vdde_b} 1210n {vdde_b} 1220n {vdde_c})
 vreference reference 0 {vref}
 
 * low range
@@ -49,14 +50,14 @@ cdone_high done_high 0 10f
 set num_threads=1
 save logic xlow.bank xhigh.bank done_low done_high vref_low vref_high i(vdd_low) i(vdd_high) i(vmeter_low) i(vmeter_high)
 + snk xlow.sink_on xhigh.sink_on
-tran 0.1n 1200n 0 0.5n
+tran 0.1n 1800n 0 0.5n
 let half = v(logic)[0]/2
 let marker = -1e30
 
-* each window holds one supply, its discharge and the next recharge; a from 300 ns, b from 900 ns
+* each window holds one supply, its discharge and the next recharge, from 300 ns, 900 ns and 1500 ns
 foreach range low high
   let index = 0
-  foreach window a b
+  foreach window a b c
     let t0 = 400n + 600n*index
     let index = index + 1
     let tw = t0 - 100n
