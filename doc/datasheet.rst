@@ -424,6 +424,9 @@ Every figure below comes from one of these runs. No figure comes from the model,
      - ``signoff run signoff/nelvane.toml`` in ``.ci/run`` on a clean clone of commit 408babb
    * - CI 408babb cell
      - ``signoff run signoff/nelvane_cell.toml`` in the same ``.ci/run``
+   * - sim flow
+     - ``signoff sim signoff/nelvane.toml sequencer_flow`` on commit e3d577c, whose sequencer and flow are those
+       of this revision
 
 Extracted means that the row's circuit uses the drawn blocks of every cell (eq_switches, eq_cap_bank, eq_sink and
 eq_comparator) from their extracted layouts, capacitance only, with eq_bias, eq_dead_time, the sequencer's output
@@ -591,25 +594,25 @@ that are not yet measured stand in ``signoff/pending``.
      - met
    * - sequencer_routing
      - 0
-     - not yet measured
-     -
+     - 0 violations
+     - slow and fast, 5 % derate
      - routed logic
-     -
-     - unmet
+     - sim flow
+     - met
    * - sequencer_setup
      - min 0 ns
-     - not yet measured
-     -
+     - 7.17 ns
+     - slow corner, 5 % derate
      - routed logic
-     -
-     - unmet
+     - sim flow
+     - met
    * - sequencer_hold
      - min 0 ns
-     - not yet measured
-     -
+     - 0.176 ns
+     - fast corner, 5 % derate
      - routed logic
-     -
-     - unmet
+     - sim flow
+     - met
    * - cell_function
      - 2 %
      - 0.49 %

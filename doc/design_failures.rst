@@ -462,3 +462,38 @@ all three cells recharge.
 The hand-run sequencer deck had measured nothing, because its measures were written as 'find time when', which
 ngspice rejects as out of interval. They now use WHEN, and phase 0 is found where rch_b falls, since rch_a stays
 high from the start phase into phase 0.
+
+The model's low-range rest charge
+---------------------------------
+
+The first parameter set of the real-number model gave model_slope_low 0.0212 at slow_cold and 0.0224 at fast_cold,
+against 0.02, while the transistors' low-range function figure was three to five times smaller (0.27 % at typical in
+the clean-clone CI of commit 408babb). Most of the model's figure came from q_rest_low (27.9 fC/V at typical), the
+one-cell testbench's chip-rail charge per volt of discharge start that the named paths leave unexplained. A meter on
+each sub-block's supply pin showed that this charge is real and almost all the comparator's: its charge at enable and
+near the trip rises with the bank level, by 22.8 fC/V between 1.0 and 1.15 V and 10.8 fC/V between 0.85 and 1.0 V,
+where the whole circuit's low range runs. At the header's reltol of 3e-4 the testbench's two 9.9 pC windows also
+carried about 1 fC of integration error against a 3 fC difference. A reltol of 1e-5 cut q_rest_low to 19.6 fC/V and
+slope_low to 0.0114 at typical, but its starting solution failed at -40 C on ss models, so it was taken out again.
+The transistors' low-range figure comes from 22 phases and seven unknowns, which is too few to judge the model by.
+
+The rest charge was first a straight line through two starts near the top of the range, which overstates it for
+lower starts. The one-cell testbench now discharges from three settled starts (vdd - 0.05, vdd - 0.2 and
+vdd - 0.3 V) and the model uses two slopes with a break at the middle one. A third start at vdd - 0.35 V lay below
+vref at 1.08 V and gave meaningless slopes, so scripts/model_params.py now refuses a start within 20 mV of vref.
+slope_low at slow_cold moved from 0.0212 to 0.0202, still above the specification's 0.02 (``signoff sim`` of
+model_slope at each corner, one at a time).
+
+The model's step against the transistors'
+-----------------------------------------
+
+For row 1's 1 pC step, model_step found the transistors' settled rail charge rising by 1.3 to 5.5 fC over the four
+corners and the model's falling by 3.9 to 7.7 fC, so dq_error_fc read 11.3 fC at slow_cold against 10 fC (the
+whole-circuit runs by ``signoff sim`` of model_step on commit cc5792c, with the model of the three-start fit run on
+their own loads). Two paths are known. The one-cell testbench holds vdde flat, while in the whole circuit vdde at the
+end of supply falls from 1.106 to 0.981 V across the step and, after the trip, the floating bank is stepped down by
+the engine's bursts through about 23 fF of the open vdde-side PMOS, which the next recharge pays for. Because a
+lower start trips before the burst at 50 ns into the phase, this gives about +2 fC. With the whole circuit's own vdde
+waveform imposed on the one-cell testbench the cell's charge changed by -3.5 and -3.0 fC against -5.5 fC from the
+flat-rail points. About 5 fC of the difference remains, most of it near the comparator's trip, and a three-cell
+testbench with the shared bias and reference has not been run. model_agreement stays in ``signoff/pending``.
