@@ -412,7 +412,7 @@ section Crossings of the ranges gives their figures.
 Results
 -------
 
-Every figure below comes from one of these runs. No figure comes from the model, which is not written yet.
+Every figure below comes from one of these runs. The figures of rows 6 and 7 come from the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -424,15 +424,15 @@ Every figure below comes from one of these runs. No figure comes from the model,
      - ``signoff run signoff/nelvane.toml`` in ``.ci/run`` on a clean clone of commit 408babb
    * - CI 408babb cell
      - ``signoff run signoff/nelvane_cell.toml`` in the same ``.ci/run``
-   * - sim flow
-     - ``signoff sim signoff/nelvane.toml sequencer_flow`` on commit e3d577c, whose sequencer and flow are those
-       of this revision
+   * - CI d4a8563
+     - ``signoff run signoff/nelvane.toml`` in ``.ci/run`` on a clean clone of commit d4a8563, which printed every
+       transistor figure of CI 408babb again and measured the model and the sequencer's flow for the first time
 
 Extracted means that the row's circuit uses the drawn blocks of every cell (eq_switches, eq_cap_bank, eq_sink and
 eq_comparator) from their extracted layouts, capacitance only, with eq_bias, eq_dead_time, the sequencer's output
 buffers and the kit's stdcells of the engine stand-in from their netlists. RTL means the sequencer's register-level
-code in Icarus. Worst is the worst corner or mismatch sample that the row runs. A stretch row gates nothing. Rows
-that are not yet measured stand in ``signoff/pending``.
+code in Icarus. Worst is the worst corner or mismatch sample that the row runs. A stretch row gates nothing. Unmet
+rows stand in ``signoff/pending`` with their reasons.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -545,38 +545,38 @@ that are not yet measured stand in ``signoff/pending``.
      - met
    * - model_slope_high (6)
      - 0.02
-     - not yet measured
-     -
+     - 0.0112
+     - slow_cold
      - model
-     -
-     - unmet
+     - CI d4a8563
+     - met
    * - model_slope_low (6)
      - 0.02
-     - not yet measured
-     -
+     - 0.0202
+     - slow_cold
      - model
-     -
+     - CI d4a8563
      - unmet
    * - model_slope_high_stretch (6)
      - 0.005
-     - not yet measured
-     -
+     - 0.0112
+     - slow_cold
      - model
-     -
+     - CI d4a8563
      - unmet (stretch)
    * - model_slope_low_stretch (6)
      - 0.005
-     - not yet measured
-     -
+     - 0.0202
+     - slow_cold
      - model
-     -
+     - CI d4a8563
      - unmet (stretch)
    * - model_agreement (7)
      - 10 fC
-     - not yet measured
-     -
+     - 11.3 fC
+     - slow_cold
      - model and extracted
-     -
+     - CI d4a8563
      - unmet
    * - sequencer_bench
      - 0
@@ -597,21 +597,21 @@ that are not yet measured stand in ``signoff/pending``.
      - 0 violations
      - slow and fast, 5 % derate
      - routed logic
-     - sim flow
+     - CI d4a8563
      - met
    * - sequencer_setup
      - min 0 ns
      - 7.17 ns
      - slow corner, 5 % derate
      - routed logic
-     - sim flow
+     - CI d4a8563
      - met
    * - sequencer_hold
      - min 0 ns
      - 0.176 ns
      - fast corner, 5 % derate
      - routed logic
-     - sim flow
+     - CI d4a8563
      - met
    * - cell_function
      - 2 %
@@ -689,8 +689,18 @@ are met.
      - ``make crossings``, outside CI
 
 The other open items of ``signoff/pending`` concern verification rather than a figure of the IP: a planted fault in
-eq_sink's schematic that no bench sees because the sink is simulated from its layout, the CI run time (115 minutes
-against the 30 minutes aimed at), and the faults that wait for the model and the sequencer's flow.
+eq_sink's schematic that no bench sees because the sink is simulated from its layout, and the CI run time against
+the 30 minutes aimed at.
+
+Model
+-----
+
+model/eq_model.sv is a real-number SystemVerilog model of eq_core for system simulation. It takes the engine's
+charge of each supply phase on ``q_load_pc`` and gives the chip-rail charge of each phase on ``q_rail_pc``, and its
+parameters come from block simulations at a corner (``scripts/model_params.py``). It resolves phases but not the
+engine's bursts within a phase, and it holds no mismatch. Across row 1's 1 pC step the model's settled rail charge
+falls by 3.9 to 7.7 fC where the circuit's rises by 1.3 to 5.5 fC (CI d4a8563), and row 7 is missed at slow_cold
+(11.3 fC against 10 fC). The manual Real-number model, in model/, gives its parameters and limits of validity.
 
 Plots
 -----

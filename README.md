@@ -53,11 +53,12 @@ locked row with its source and run, and plots of the rail charge, headroom and s
 ## Results
 
 The figures below were printed by the whole `signoff run signoff/nelvane.toml` in `.ci/run` on a clean clone of
-commit 408babb, at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -40 C),
+commit d4a8563 (every transistor figure the same as in the clean-clone run of commit 408babb), at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -40 C),
 slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_cold (ff with bcs passives, 1.32 V, -40 C), with five fixed-seed mismatch samples at typical (and at slow_hot for the comparator) where a
 row asks for them. eq_switches, eq_cap_bank, eq_sink and eq_comparator are simulated from their extracted layouts
 (capacitance only) in all three cells, and eq_bias, eq_dead_time, the kit stdcells of the engine stand-in and the
-sequencer's output buffers from their netlists. No figure comes from the model, which is not written yet. Worst
+sequencer's output buffers from their netlists. Rows 6 and 7 come from the real-number model, whose parameters
+model_slope and model_step simulate on those blocks at the same corner. Worst
 means the worst corner or sample, and the range is that of every corner and sample the row runs. Every unmet row
 stands in `signoff/pending` with its reason.
 
@@ -77,10 +78,13 @@ stands in `signoff/pending` with its reason.
 | (4) startup_rail_mismatch | at most 1000 ns | 352 ns | typical, high range, sample 3 | 254 to 352 ns | met |
 | (4) startup_charge_mismatch | at most 2 % | 1.21 % | typical, high range, sample 5 | 0.17 to 1.21 % | met |
 | (5) rail_current, high range, 1.2 V | at most 130 uA | 89.6 uA | typical | | met |
-| (6) model_slope_high, model_slope_low | at most 0.02 | none | | | unmet: no model yet |
-| (7) model_agreement | at most 10 fC | none | | | unmet: no model yet |
-| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | Icarus | | met |
-| sequencer_routing, sequencer_setup, sequencer_hold | 0 / at least 0 ns | not in this run (see Sequencer flow) | | | |
+| (6) model_slope_high, model | at most 0.02 | 0.0112 | slow_cold | 0.0071 to 0.0112 | met |
+| (6) model_slope_low, model | at most 0.02 | 0.0202 | slow_cold | 0.0077 to 0.0202 | missed at slow_cold |
+| (6) model_slope_high_stretch, model_slope_low_stretch | at most 0.005 | 0.0112, 0.0202 | slow_cold | | missed (stretch) |
+| (7) model_agreement, model against the whole circuit | at most 10 fC | 11.3 fC | slow_cold | 6.1 to 11.3 fC | missed at slow_cold |
+| sequencer_bench, sequencer_reset | 0 | 0 failures in 698 checks, 0 unknown outputs | Icarus | | met |
+| sequencer_routing | 0 | 0 violations | stock flow | | met |
+| sequencer_setup, sequencer_hold, 5 % derate | at least 0 ns | 7.17 ns setup (slow), 0.176 ns hold (fast) | stock flow | | met |
 
 Project rows, from the same run:
 
@@ -123,16 +127,16 @@ Project rows, from the same run:
 The run ended SIGNOFF OPEN, with every miss above and the missed fault below in `signoff/pending`, and
 `signoff run signoff/nelvane_cell.toml` in the same CI run ended SIGNOFF PASS (see Drawn cell).
 
-Three planted faults are patches that `signoff run` applies to a copy of the project. tests/faults/bias_diode_tenfold.patch
-draws eq_bias's reference diode ten times too wide, and sink_high_min fell to 1.6 to 2.9 uA at every corner, so
-the fault was caught. tests/faults/tie_ring_ntap_side.patch (see Kit rules) was caught by kit_lu_b.
-tests/faults/range_sink_tenth.patch draws the sink's range mirror at a tenth of its width in the schematic, which no
-bench simulates since the sink is simulated from its layout, so function_typical stayed met and the fault stands in
-`signoff/pending` as a miss.
-
-tests/faults/hi_mid_phase.patch gives the sequencer's hi its own register, which loads on every falling clock edge
-instead of only at the phase boundary. Applied by hand to a copy of the project, it made tests/sequencer/run.sh
-print `failures = 168` (0 without it), so sequencer_bench catches it. It has not yet been through `signoff run`.
+Five planted faults are patches that `signoff run` applies to a copy of the project, and four were caught in the
+same run. tests/faults/bias_diode_tenfold.patch draws eq_bias's reference diode ten times too wide, and
+sink_high_min fell to 1.6 to 2.9 uA at every corner. tests/faults/tie_ring_ntap_side.patch (see Kit rules) was
+caught by kit_lu_b. tests/faults/comparator_senses_bank6.patch connects each cell's comparator to the 6 pF part's
+plate instead of the bank in eq_cell.spice, so in the high range done rises before the sink starts and the bank keeps
+the engine's data, and model_slope_high rose to 1.0005 to 1.0009 at every corner. tests/faults/hi_mid_phase.patch
+gives the sequencer's hi its own register, which loads on every falling clock edge instead of only at the phase
+boundary, and sequencer_bench counted 160 failed checks. tests/faults/range_sink_tenth.patch draws the sink's range
+mirror at a tenth of its width in the schematic, which no bench simulates since the sink is simulated from its
+layout, so function_typical stayed met and the fault stands in `signoff/pending` as a miss.
 
 ## Sequencer flow
 
@@ -153,7 +157,7 @@ extracted from it, with a derate of 0.95 on early and 1.05 on late paths. script
 The flow's own `make lvs` fails as installed and is not run.
 
 `signoff sim signoff/nelvane.toml sequencer_flow --corner typical` printed the figures below from the routed layout
-with extracted parasitics. Two runs took 2 min 2 s and 2 min 20 s of wall time on two threads.
+with extracted parasitics, and the clean-clone CI run of commit d4a8563 printed the same. Two runs took 2 min 2 s and 2 min 20 s of wall time on two threads.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -476,6 +480,25 @@ model/README.rst lists its parameters, where each comes from, and its limits of 
 Verilog (`iverilog -g2012`) with no other source, and `scripts/model_run.py` runs it with the sequencer on a file
 of loads, one per phase.
 
+model_slope runs the model for 10,000 phases in each range with loads drawn from a fixed seed, fits each phase's
+rail charge on the loads of that phase and the 23 before it, and prints the sum of the terms' magnitudes. model_step
+runs step_high's deck on the whole circuit, then the model on the loads that the circuit's engine drew in each
+phase, and compares the change of the settled rail charge across the step in the same windows. The clean-clone CI
+run of commit d4a8563 printed:
+
+| Corner | slope_high | slope_low | Step on the circuit | Step on the model | dq_error_fc |
+|---|---|---|---|---|---|
+| typical | 0.0090 | 0.0136 | +1.94 fC | -5.14 fC | 7.08 fC |
+| slow_cold | 0.0112 | 0.0202 | +3.56 fC | -7.74 fC | 11.29 fC |
+| slow_hot | 0.0071 | 0.0089 | +5.54 fC | -3.85 fC | 9.39 fC |
+| fast_cold | 0.0101 | 0.0077 | +1.28 fC | -4.79 fC | 6.07 fC |
+
+The model moves the rail charge the other way from the circuit. Its largest data-dependent term is the cell's
+charge per volt of discharge start, mostly the comparator's, which a one-cell testbench measures with vdde held flat.
+In the whole circuit the engine's bursts after the trip also step the floating bank down, which accounts for about
+2 fC of the difference, and the rest is not explained yet (see the design failures). model_slope_low at slow_cold and
+model_agreement at slow_cold stand in `signoff/pending`.
+
 
 ## Repository
 
@@ -573,27 +596,30 @@ Every bank starts its discharge above vref. With the start phase recharging ever
 
 ## Simulation cost
 
-The `.ci/run` on a clean clone of commit 408babb took 6870 s (115 minutes) of wall time on 8 cores. The
-specification rows of nelvane.toml took 5455 s, its three planted faults 1200 s (the fault aimed at
-function_typical reruns the 6.9 us equalize bench), and the whole nelvane_cell.toml about 170 s. That is nearly four
-times the 30 minutes that CI aims at and close to CI's own limit of 120 minutes, and `simulation_cost` stands in
-`signoff/pending`. The same benches had taken 91 minutes in the clean-clone run of commit fd8b67f on an earlier
-host (28,876 s of analysis time against 38,546 s here), so the wall time depends on the host by about a
-third. The table gives the analysis time that ngspice reported for the whole-circuit runs of the specification rows
-in the run of commit 408babb, with eight runs at once.
+The `.ci/run` on a clean clone of commit d4a8563 took 4958 s (83 minutes) of wall time on 8 cores. The
+specification rows of nelvane.toml took 3997 s, its five planted faults 799 s (the fault aimed at function_typical
+reruns the 6.9 us equalize bench), and the whole nelvane_cell.toml about 130 s. That is nearly three times the 30
+minutes that CI aims at, and `simulation_cost` stands in `signoff/pending`. The same host had taken 6870 s for the
+clean-clone run of commit 408babb, which had every transistor bench of this run but not model_step, model_slope or
+the sequencer's flow, so the wall time depends on the machine's load and host by up to a half. The table gives the
+analysis time that ngspice reported for the whole-circuit runs in the run of commit d4a8563, with eight runs at
+once.
 
 | Bench | Runs | Simulated per run | CPU time, all runs | CPU-minutes per simulated us |
 |---|---|---|---|---|
-| equalize | 4 | 6.9 us | 5570 s | 3.36 |
-| step_high | 9 | 3.5 us | 6923 s | 3.66 |
-| step_low | 9 | 3.5 us | 6146 s | 3.25 |
-| step_null | 1 | 3.5 us | 674 s | 3.21 |
-| headroom | 18 | 2.1 us | 7832 s | 3.45 |
-| startup | 18 | 2.05 us | 7686 s | 3.47 |
-| disable | 4 | 3.6 us | 2653 s | 3.07 |
-| alarm | 8 | 0.6 us | 480 s | 1.67 |
-| coupling | 8 | 0.46 us | 582 s | 2.64 |
-| all | 79 | 192 us | 38,546 s | 3.35 |
+| equalize | 4 | 6.9 us | 3713 s | 2.24 |
+| step_high | 9 | 3.5 us | 4791 s | 2.53 |
+| step_low | 9 | 3.5 us | 4288 s | 2.27 |
+| step_null | 1 | 3.5 us | 519 s | 2.47 |
+| headroom | 18 | 2.1 us | 5055 s | 2.23 |
+| startup | 18 | 2.05 us | 4940 s | 2.23 |
+| disable | 4 | 3.6 us | 1837 s | 2.13 |
+| alarm | 8 | 0.6 us | 367 s | 1.28 |
+| coupling | 8 | 0.46 us | 418 s | 1.90 |
+| model_step | 4 | 3.5 us | 2134 s | 2.54 |
+| all | 83 | 206 us | 28,064 s | 2.27 |
+
+model_slope took under a minute of wall time at each corner and the sequencer's flow about two minutes.
 
 The plan's budget is 0.8 CPU-minutes per simulated microsecond at typical. Single runs of the same benches with fewer runs beside
 them reported 1.5 to 2 CPU-minutes per microsecond. An earlier measurement on the schematic found ngspice spending
