@@ -3,6 +3,8 @@
 
 * the bank starts its discharges from three engine rail levels, vdde_a to vdde_c
 .param vdde_a='vdd-0.05' vdde_b='vdd-0.2' vdde_c='vdd-0.3' e=0.2n
+* share of a phase's engine charge that comes off the reservoir, bank over bank plus 10 pF reservoir
+.param share_low='2/(2+10)' share_high='8/(8+10)'
 
 vsup_src sup_src 0 pulse(0 {vdd} 1n {e} {e} {100n-e} 300n)
 vdis_src dis_src 0 pulse(0 {vdd} 100n {e} {e} {100n-e} 300n)
@@ -18,16 +20,21 @@ xbuf_rch rch rch_src logic 0 sg13g2_buf_1
 xbuf_hi hi hi_src logic 0 sg13g2_buf_1
 xbuf_lo lo lo_src logic 0 sg13g2_buf_1
 
-* engine rail held by a source; it moves early in the supply phase of the cycle before each window,
-* outside every window, so that its coupling to vdd is not counted and the cycle before a window
-* already discharges from the window's own level
-vrail rail 0 pwl(0 {vdde_a} 610n {vdde_a} 620n {vdde_b} 1210n {vdde_b} 1220n {vdde_c})
+* engine rail as the whole circuit moves it: up as the next bank joins, then down a third of its
+* droop at each rising clock edge to the window's level; a load that leaves the bank at that level
+* droops the rail by (vdd - level) times the share
+* the step up waits until this cell's supply path, 1 ns late here, has opened, and the level moves in
+* the supply phase of the cycle before each window, so that no window holds its coupling
+vlevel level 0 pwl(0 {vdde_a} 602n {vdde_a} 604n {vdde_b} 1202n {vdde_b} 1204n {vdde_c})
+vshape shape 0 pwl(0 0 2n 0 4n 1 16.7n 1 17.7n {2/3} 50n {2/3} 51n {1/3} 83.3n {1/3} 84.3n 0 100n 0) r=0
+brail_low rail_src_low 0 v = v(level) + ({vdd} - v(level)) * {share_low} * v(shape)
+brail_high rail_src_high 0 v = v(level) + ({vdd} - v(level)) * {share_high} * v(shape)
 vreference reference 0 {vref}
 
 * low range
 vdd_low vdd_low 0 {vdd}
 rdd_low vdd_low cvdd_low 1
-vmeter_low rail rail_low 0
+vmeter_low rail_src_low rail_low 0
 rdde_low rail_low vdde_low 1
 rref_low reference vref_low 1k
 ibias_low cvdd_low ibias_low 10u
@@ -38,7 +45,7 @@ cdone_low done_low 0 10f
 * high range
 vdd_high vdd_high 0 {vdd}
 rdd_high vdd_high cvdd_high 1
-vmeter_high rail rail_high 0
+vmeter_high rail_src_high rail_high 0
 rdde_high rail_high vdde_high 1
 rref_high reference vref_high 1k
 ibias_high cvdd_high ibias_high 10u
