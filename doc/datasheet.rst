@@ -427,6 +427,9 @@ Every figure below comes from one of these runs. The figures of rows 6 and 7 com
    * - CI d4a8563
      - ``signoff run signoff/nelvane.toml`` in ``.ci/run`` on a clean clone of commit d4a8563, which printed every
        transistor figure of CI 408babb again and measured the model and the sequencer's flow for the first time
+   * - sim f1b8967
+     - ``signoff sim`` of model_slope and model_step at the four corners on commit f1b8967, whose model testbench
+       moves vdde within each phase; its whole-circuit half printed the same step as CI d4a8563
 
 Extracted means that the row's circuit uses the drawn blocks of every cell (eq_switches, eq_cap_bank, eq_sink and
 eq_comparator) from their extracted layouts, capacitance only, with eq_bias, eq_dead_time, the sequencer's output
@@ -545,38 +548,38 @@ rows stand in ``signoff/pending`` with their reasons.
      - met
    * - model_slope_high (6)
      - 0.02
-     - 0.0112
+     - 0.0100
      - slow_cold
      - model
-     - CI d4a8563
+     - sim f1b8967
      - met
    * - model_slope_low (6)
      - 0.02
-     - 0.0202
+     - 0.0197
      - slow_cold
      - model
-     - CI d4a8563
-     - unmet
+     - sim f1b8967
+     - met
    * - model_slope_high_stretch (6)
      - 0.005
-     - 0.0112
+     - 0.0100
      - slow_cold
      - model
-     - CI d4a8563
+     - sim f1b8967
      - unmet (stretch)
    * - model_slope_low_stretch (6)
      - 0.005
-     - 0.0202
+     - 0.0197
      - slow_cold
      - model
-     - CI d4a8563
+     - sim f1b8967
      - unmet (stretch)
    * - model_agreement (7)
      - 10 fC
-     - 11.3 fC
+     - 10.09 fC
      - slow_cold
      - model and extracted
-     - CI d4a8563
+     - sim f1b8967
      - unmet
    * - sequencer_bench
      - 0
@@ -699,8 +702,8 @@ model/eq_model.sv is a real-number SystemVerilog model of eq_core for system sim
 charge of each supply phase on ``q_load_pc`` and gives the chip-rail charge of each phase on ``q_rail_pc``, and its
 parameters come from block simulations at a corner (``scripts/model_params.py``). It resolves phases but not the
 engine's bursts within a phase, and it holds no mismatch. Across row 1's 1 pC step the model's settled rail charge
-falls by 3.9 to 7.7 fC where the circuit's rises by 1.3 to 5.5 fC (CI d4a8563), and row 7 is missed at slow_cold
-(11.3 fC against 10 fC). The manual Real-number model, in model/, gives its parameters and limits of validity.
+falls by 2.9 to 6.5 fC where the circuit's rises by 1.3 to 5.5 fC (sim f1b8967), and row 7 is missed at slow_cold
+(10.09 fC against 10 fC). The manual Real-number model, in model/, gives its parameters and limits of validity.
 
 Plots
 -----

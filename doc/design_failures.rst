@@ -450,6 +450,14 @@ the measured loads: step_high's step_ratio at slow_cold rose from 1.035 to 1.047
 step_low's at slow_hot from 0.961 to 0.996, and headroom's measured load at fast_cold fell from 1.057 to 1.018 of
 full load. For an 11 % saving that leaves the load rows almost no margin, so the buffer stays.
 
+The accepted time points of a step_null run at typical (``signoff sim`` on commit 65b83ff, gear, seven runs at
+once, 591 s for 3.5 us) show where the time goes. Of about 640 points a settled phase, each of the six clock edges
+takes about 55, the phase boundary about 170, the comparator's trip about 65, and the 1 ns step limit between events
+about 100. Every clock edge switches gates of the engine stand-in, so the points follow events that the benches have
+to resolve. Trapezoidal integration with ``xmu=0.45`` at the benches' reltol of 3e-4 ran the same step_null in 478 s
+(19 % less), but stopped step_low's mismatch sample 4 at typical with 'timestep too small' at 758 ns, one run in
+nine, so gear stays.
+
 Recharges that start together
 -----------------------------
 
@@ -497,3 +505,23 @@ lower start trips before the burst at 50 ns into the phase, this gives about +2 
 waveform imposed on the one-cell testbench the cell's charge changed by -3.5 and -3.0 fC against -5.5 fC from the
 flat-rail points. About 5 fC of the difference remains, most of it near the comparator's trip, and a three-cell
 testbench with the shared bias and reference has not been run. model_agreement stays in ``signoff/pending``.
+
+The model's cell testbench with a moving engine rail
+----------------------------------------------------
+
+The one-cell testbench now moves vdde within each phase as the whole circuit does: up as the next bank joins, then
+down a third of the phase's droop at each rising clock edge to the window's level, with the droop that a steady
+load leaving the bank at that level draws from bank and reservoir. Its first version stepped vdde up 0.5 ns after
+the boundary, while the testbench's supply line falls 1 ns late, so each bank rose with part of the step before its
+supply path opened, and the bank capacitance read 4 to 5 % high (8.46 against 8.13 pF at typical; in the whole
+circuit a 1.03 pC step moved the start of discharge by 125 mV, 8.2 pF). The step now starts at 2 ns. Moving the
+supply line onto the boundary with the others stopped the fast_cold testbench with 'timestep too small' at that
+line's buffer, so the 1 ns offset stays. With the moving rail, model_slope_low at slow_cold fell from 0.0202 to
+0.0197 and row 6 is met at every corner, and model_agreement read 7.61, 10.09, 8.46 and 4.90 fC at typical,
+slow_cold, slow_hot and fast_cold (``signoff sim`` of model_slope and model_step on commit f1b8967), against 7.08,
+11.29, 9.39 and 6.07 fC, so row 7 still misses at slow_cold after three recorded attempts. In a hand run of
+model_step's whole-circuit deck at typical with the banks saved (commit 65b83ff), a start 125 mV lower trips 12.5 ns
+earlier and the bank 1 ns after the trip sits 0.30 mV lower and ends the phase
+0.41 mV lower (3.3 fC on the next recharge), while in the testbench, run by hand at typical with its bank saved, the bank 1 ns after the trip rises by 0.13 mV
+for a start 150 mV lower and the end moves by less than 0.03 mV. The testbench has no other cells on the bias and
+vref lines, and that difference is not explained yet.

@@ -58,7 +58,9 @@ slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_cold (ff with bcs passive
 row asks for them. eq_switches, eq_cap_bank, eq_sink and eq_comparator are simulated from their extracted layouts
 (capacitance only) in all three cells, and eq_bias, eq_dead_time, the kit stdcells of the engine stand-in and the
 sequencer's output buffers from their netlists. Rows 6 and 7 come from the real-number model, whose parameters
-model_slope and model_step simulate on those blocks at the same corner. Worst
+model_slope and model_step simulate on those blocks at the same corner; their figures come from the `signoff sim` runs
+of model_slope and model_step at the four corners on commit f1b8967, whose circuits are those of commit d4a8563 (the
+whole-circuit half of model_step printed the same step as in its CI run). Worst
 means the worst corner or sample, and the range is that of every corner and sample the row runs. Every unmet row
 stands in `signoff/pending` with its reason.
 
@@ -78,10 +80,10 @@ stands in `signoff/pending` with its reason.
 | (4) startup_rail_mismatch | at most 1000 ns | 352 ns | typical, high range, sample 3 | 254 to 352 ns | met |
 | (4) startup_charge_mismatch | at most 2 % | 1.21 % | typical, high range, sample 5 | 0.17 to 1.21 % | met |
 | (5) rail_current, high range, 1.2 V | at most 130 uA | 89.6 uA | typical | | met |
-| (6) model_slope_high, model | at most 0.02 | 0.0112 | slow_cold | 0.0071 to 0.0112 | met |
-| (6) model_slope_low, model | at most 0.02 | 0.0202 | slow_cold | 0.0077 to 0.0202 | missed at slow_cold |
-| (6) model_slope_high_stretch, model_slope_low_stretch | at most 0.005 | 0.0112, 0.0202 | slow_cold | | missed (stretch) |
-| (7) model_agreement, model against the whole circuit | at most 10 fC | 11.3 fC | slow_cold | 6.1 to 11.3 fC | missed at slow_cold |
+| (6) model_slope_high, model | at most 0.02 | 0.0100 | slow_cold | 0.0062 to 0.0100 | met |
+| (6) model_slope_low, model | at most 0.02 | 0.0197 | slow_cold | 0.0061 to 0.0197 | met |
+| (6) model_slope_high_stretch, model_slope_low_stretch | at most 0.005 | 0.0100, 0.0197 | slow_cold | | missed (stretch) |
+| (7) model_agreement, model against the whole circuit | at most 10 fC | 10.09 fC | slow_cold | 4.90 to 10.09 fC | missed at slow_cold |
 | sequencer_bench, sequencer_reset | 0 | 0 failures in 698 checks, 0 unknown outputs | Icarus | | met |
 | sequencer_routing | 0 | 0 violations | stock flow | | met |
 | sequencer_setup, sequencer_hold, 5 % derate | at least 0 ns | 7.17 ns setup (slow), 0.176 ns hold (fast) | stock flow | | met |
@@ -132,7 +134,8 @@ same run. tests/faults/bias_diode_tenfold.patch draws eq_bias's reference diode 
 sink_high_min fell to 1.6 to 2.9 uA at every corner. tests/faults/tie_ring_ntap_side.patch (see Kit rules) was
 caught by kit_lu_b. tests/faults/comparator_senses_bank6.patch connects each cell's comparator to the 6 pF part's
 plate instead of the bank in eq_cell.spice, so in the high range done rises before the sink starts and the bank keeps
-the engine's data, and model_slope_high rose to 1.0005 to 1.0009 at every corner. tests/faults/hi_mid_phase.patch
+the engine's data, and model_slope_high rose to 1.0005 to 1.0009 at every corner (1.0014 to 1.0019 with the
+patch applied by hand and model_slope run by `signoff sim` at the four corners on commit f1b8967). tests/faults/hi_mid_phase.patch
 gives the sequencer's hi its own register, which loads on every falling clock edge instead of only at the phase
 boundary, and sequencer_bench counted 160 failed checks. tests/faults/range_sink_tenth.patch draws the sink's range
 mirror at a tenth of its width in the schematic, which no bench simulates since the sink is simulated from its
@@ -483,21 +486,20 @@ of loads, one per phase.
 model_slope runs the model for 10,000 phases in each range with loads drawn from a fixed seed, fits each phase's
 rail charge on the loads of that phase and the 23 before it, and prints the sum of the terms' magnitudes. model_step
 runs step_high's deck on the whole circuit, then the model on the loads that the circuit's engine drew in each
-phase, and compares the change of the settled rail charge across the step in the same windows. The clean-clone CI
-run of commit d4a8563 printed:
+phase, and compares the change of the settled rail charge across the step in the same windows. The `signoff sim`
+runs at the four corners on commit f1b8967 printed:
 
 | Corner | slope_high | slope_low | Step on the circuit | Step on the model | dq_error_fc |
 |---|---|---|---|---|---|
-| typical | 0.0090 | 0.0136 | +1.94 fC | -5.14 fC | 7.08 fC |
-| slow_cold | 0.0112 | 0.0202 | +3.56 fC | -7.74 fC | 11.29 fC |
-| slow_hot | 0.0071 | 0.0089 | +5.54 fC | -3.85 fC | 9.39 fC |
-| fast_cold | 0.0101 | 0.0077 | +1.28 fC | -4.79 fC | 6.07 fC |
+| typical | 0.0097 | 0.0133 | +1.94 fC | -5.67 fC | 7.61 fC |
+| slow_cold | 0.0100 | 0.0197 | +3.56 fC | -6.53 fC | 10.09 fC |
+| slow_hot | 0.0062 | 0.0061 | +5.54 fC | -2.93 fC | 8.46 fC |
+| fast_cold | 0.0098 | 0.0184 | +1.28 fC | -3.63 fC | 4.90 fC |
 
-The model moves the rail charge the other way from the circuit. Its largest data-dependent term is the cell's
-charge per volt of discharge start, mostly the comparator's, which a one-cell testbench measures with vdde held flat.
-In the whole circuit the engine's bursts after the trip also step the floating bank down, which accounts for about
-2 fC of the difference, and the rest is not explained yet (see the design failures). model_slope_low at slow_cold and
-model_agreement at slow_cold stand in `signoff/pending`.
+The model's cell testbench moves vdde within each phase as the whole circuit does, steps and bursts included. The
+model still moves the rail charge the other way from the circuit: in the whole circuit a lower start of discharge
+ends the phase lower after the trip, which the one-cell testbench does not show (see the design failures).
+model_agreement at slow_cold stands in `signoff/pending`.
 
 
 ## Repository
@@ -632,4 +634,7 @@ first and the last stopped some runs with 'timestep too small' at a comparator's
 a charge tolerance large enough to save a quarter moved the measured load step by 1 % (see the design failures, Time-step
 control of the whole-circuit runs). Taking the engine stand-in's clock buffer off vdde saved 11 % of a run, but the
 slower clock edge at the lanes moved step_high's measured step at slow_cold to 1.047 against its band's 1.05, so it
-was not kept either.
+was not kept either. In a step_null run at typical, the six clock edges of a phase took about half of its accepted time points,
+the phase boundary a quarter and the comparator's trip a tenth, so the points follow events that the benches must
+resolve. Trapezoidal integration at the benches' reltol of 3e-4 saved 19 % there but stopped one step_low run in
+nine (see the design failures, Time-step control of the whole-circuit runs).
