@@ -94,6 +94,7 @@ set num_threads=1
 save logic xlow.bank xhigh.bank done_low done_high vref_low vref_high i(vdd_low) i(vdd_high) i(vmeter_low) i(vmeter_high)
 + i(vdd_low_bias) i(vdd_high_bias)
 + snk xlow.sink_on xhigh.sink_on
+* at a largest step of 0.5 ns the run stopped at a trip with 'timestep too small' at typical and fast_cold
 tran 0.1n 1800n 0 0.2n
 let half = v(logic)[0]/2
 
