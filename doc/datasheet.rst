@@ -427,10 +427,9 @@ Every figure below comes from one of these runs. The figures of rows 6 and 7 com
    * - CI d4a8563
      - ``signoff run signoff/nelvane.toml`` in ``.ci/run`` on a clean clone of commit d4a8563, which printed every
        transistor figure of CI 408babb again and measured the model and the sequencer's flow for the first time
-   * - sim aa5da3f
-     - ``signoff sim`` of model_slope and model_step at the four corners on commit aa5da3f, whose model testbench
-       runs three cells on one bias and moves vdde within each phase; its whole-circuit half printed the same step as
-       CI d4a8563
+   * - sim f1b8967
+     - ``signoff sim`` of model_slope and model_step at the four corners on commit f1b8967, whose model testbench
+       moves vdde within each phase; its whole-circuit half printed the same step as CI d4a8563
 
 Extracted means that the row's circuit uses the drawn blocks of every cell (eq_switches, eq_cap_bank, eq_sink and
 eq_comparator) from their extracted layouts, capacitance only, with eq_bias, eq_dead_time, the sequencer's output
@@ -549,39 +548,39 @@ rows stand in ``signoff/pending`` with their reasons.
      - met
    * - model_slope_high (6)
      - 0.02
-     - 0.0058
+     - 0.0100
      - slow_cold
      - model
-     - sim aa5da3f
+     - sim f1b8967
      - met
    * - model_slope_low (6)
      - 0.02
-     - 0.0087
+     - 0.0197
      - slow_cold
      - model
-     - sim aa5da3f
+     - sim f1b8967
      - met
    * - model_slope_high_stretch (6)
      - 0.005
-     - 0.0058
+     - 0.0100
      - slow_cold
      - model
-     - sim aa5da3f
-     - unmet at slow_cold and slow_hot (stretch)
+     - sim f1b8967
+     - unmet (stretch)
    * - model_slope_low_stretch (6)
      - 0.005
-     - 0.0087
+     - 0.0197
      - slow_cold
      - model
-     - sim aa5da3f
-     - unmet at typical and slow_cold (stretch)
+     - sim f1b8967
+     - unmet (stretch)
    * - model_agreement (7)
      - 10 fC
-     - 1.35 fC
-     - slow_hot
+     - 10.09 fC
+     - slow_cold
      - model and extracted
-     - sim aa5da3f
-     - met
+     - sim f1b8967
+     - unmet
    * - sequencer_bench
      - 0
      - 0 failures
@@ -703,8 +702,8 @@ model/eq_model.sv is a real-number SystemVerilog model of eq_core for system sim
 charge of each supply phase on ``q_load_pc`` and gives the chip-rail charge of each phase on ``q_rail_pc``, and its
 parameters come from block simulations at a corner (``scripts/model_params.py``). It resolves phases but not the
 engine's bursts within a phase, and it holds no mismatch. Across row 1's 1 pC step the model's settled rail charge
-rises by 0.9 to 4.2 fC where the circuit's rises by 1.3 to 5.5 fC (sim aa5da3f), within 1.35 fC at every corner.
-The manual Real-number model, in model/, gives its parameters and limits of validity.
+falls by 2.9 to 6.5 fC where the circuit's rises by 1.3 to 5.5 fC (sim f1b8967), and row 7 is missed at slow_cold
+(10.09 fC against 10 fC). The manual Real-number model, in model/, gives its parameters and limits of validity.
 
 Plots
 -----

@@ -504,32 +504,39 @@ the engine's bursts through about 23 fF of the open vdde-side PMOS, which the ne
 lower start trips before the burst at 50 ns into the phase, this gives about +2 fC. With the whole circuit's own vdde
 waveform imposed on the one-cell testbench the cell's charge changed by -3.5 and -3.0 fC against -5.5 fC from the
 flat-rail points. About 5 fC of the difference remained, most of it near the comparator's trip. The next note
-has its cause and the fix.
+has its cause.
 
 The model's cell testbench: moving engine rail and shared bias
 ---------------------------------------------------------------
 
-The one-cell testbench first moved vdde within each phase as the whole circuit does: up as the next bank joins, then
+The one-cell testbench now moves vdde within each phase as the whole circuit does: up as the next bank joins, then
 down a third of the phase's droop at each rising clock edge to the window's level, with the droop that a steady
 load leaving the bank at that level draws from bank and reservoir. Its first version stepped vdde up 0.5 ns after
 the boundary, while the testbench's supply line falls 1 ns late, so each bank rose with part of the step before its
 supply path opened, and the bank capacitance read 4 to 5 % high (8.46 against 8.13 pF at typical; in the whole
 circuit a 1.03 pC step moved the start of discharge by 125 mV, 8.2 pF). The step now starts at 2 ns. Moving the
 supply line onto the boundary with the others stopped the fast_cold testbench with 'timestep too small' at that
-line's buffer, so the 1 ns offset stays. With the moving rail, model_agreement read 7.61, 10.09, 8.46 and 4.90 fC at
-typical, slow_cold, slow_hot and fast_cold (``signoff sim`` of model_step on commit f1b8967), against 7.08, 11.29,
-9.39 and 6.07 fC, and the model still moved the rail charge the other way from the circuit.
+line's buffer, so the 1 ns offset stays. With the moving rail, model_slope_low at slow_cold fell from 0.0202 to
+0.0197 and row 6 is met at every corner, and model_agreement read 7.61, 10.09, 8.46 and 4.90 fC at typical,
+slow_cold, slow_hot and fast_cold (``signoff sim`` of model_slope and model_step on commit f1b8967), against 7.08,
+11.29, 9.39 and 6.07 fC. The model still moved the rail charge the other way from the circuit.
 
 In a hand run of model_step's whole-circuit deck at typical with the banks and bias lines saved (commit 65b83ff), a
 start 125 mV lower tripped 12.5 ns earlier, and the bank 1 ns after the trip sat 0.30 mV lower and ended the phase
-0.41 mV lower (3.3 fC on the next recharge). In the moving-rail testbench, run by hand at typical with the same nodes saved, the
-bank 1 ns after the trip rose by 0.13 mV for a start 150 mV lower and the end moved by less than 0.03 mV. The
-difference was the bias: at the trip the sink's cascode bias vbc rose by 28 mV in the whole circuit, where three
-cells load it, and by 55 mV in the testbench, where one cell does, and vbn was still recovering from the sink's
-start when the bank tripped. The testbench now runs three cells one phase apart on one eq_bias, one vref and the
-moving rail, as eq_core connects them, and measures the first cell with a third of the bias's charge. At a largest
-step of 0.5 ns it stopped at typical and fast_cold with 'timestep too small' at a trip, and at 0.2 ns every corner
-runs. The model's step then follows the circuit's in sign, and model_agreement reads 1.03, 0.68, 1.35 and 0.41 fC at
-the four corners (``signoff sim`` of model_step on commit aa5da3f). model_slope reads 0.0031 to 0.0058 in the high
-range and 0.0043 to 0.0087 in the low range, so rows 6 and 7 are met at every corner, and the stretch rows at 0.005
-are met only in part.
+0.41 mV lower (3.3 fC on the next recharge). In the moving-rail testbench, run by hand at typical with the same
+nodes saved, the bank 1 ns after the trip rose by 0.13 mV for a start 150 mV lower and the end moved by less than
+0.03 mV. The difference is the bias: at the trip the sink's cascode bias vbc rose by 28 mV in the whole circuit,
+where three cells load it, and by 55 mV in the testbench, where one cell does, and vbn was still recovering from the
+sink's start when the bank tripped.
+
+A testbench with three cells one phase apart on one eq_bias, one vref and the moving rail, as eq_core connects them,
+measuring the first cell with a third of the bias's charge, was then run (commit aa5da3f). At a largest step of
+0.5 ns it stopped at typical and fast_cold with 'timestep too small' at a trip, and at 0.2 ns every corner ran. The
+model's step then followed the circuit's in sign, model_agreement read 1.03, 0.68, 1.35 and 0.41 fC at the four
+corners, and model_slope 0.0031 to 0.0058 in the high range and 0.0043 to 0.0087 in the low range (``signoff sim``
+of model_slope and model_step on commit aa5da3f). But each run of the testbench took 6 to 8 minutes instead of under
+one, and the clean-clone ``.ci/run`` of commit 431cfb6 took 6515 s (109 minutes) on 8 cores: 4927 s for the rows
+of nelvane.toml against 3497 s for commit 65b83ff, and 1400 s for the planted faults against 823 s, because the fault
+aimed at model_slope_high runs its four corners one after another. That leaves no margin below CI's 120 minutes, so
+the one-cell testbench with the moving rail stays, and model_agreement stays in ``signoff/pending`` with 10.09 fC. The three-cell testbench has to
+become several times cheaper before it can serve in CI.

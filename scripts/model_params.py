@@ -49,8 +49,8 @@ def need(figures, name):
 
 
 def cell_parameters(figures, vref_meas):
-    """Per-range figures of the cell transient's measured cell against the start of discharge. The paths with
-    their own equation are fitted linearly on the two upper starts, and the cell's whole charge is kept at all three."""
+    """Per-range figures of the one-cell transient against the start of discharge. The paths with their own
+    equation are fitted linearly on the two upper starts, and the cell's whole charge is kept at all three."""
     params = {}
     for range_name in RANGES:
         get = lambda window, item: need(figures, f"cell_{range_name}_{window}_{item}")
@@ -134,7 +134,7 @@ def parameters(figures):
             params[f"q_rest_{range_name}_{side}_fc_per_v"] = (params[f"q_cell_{range_name}_{side}_fc_per_v"]
                                                              - named * 1e15)
 
-    # static supply current; the cell simulation's figure holds its measured cell and the whole eq_bias
+    # static supply current, one cell simulation holds a cell and its own eq_bias
     i_bias = -need(figures, "bias_i_supply") * 1e6
     params["i_bias_static_ua"] = i_bias
     params["i_cell_static_ua"] = (params["i_cell_low_ua"] + params["i_cell_high_ua"]) / 2 - i_bias

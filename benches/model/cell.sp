@@ -1,4 +1,4 @@
-* three eq_cells on one bias in each range: end of discharge, trip and charge of cell a against its start of discharge
+* one eq_cell in each range: end of discharge, trip and cell charge against the start of discharge
 * the driver adds the corner header, the cell netlists, the stdcells and eq_cell before this body
 
 * the bank starts its discharges from three engine rail levels, vdde_a to vdde_c
@@ -6,20 +6,10 @@
 * share of a phase's engine charge that comes off the reservoir, bank over bank plus 10 pF reservoir
 .param share_low='2/(2+10)' share_high='8/(8+10)'
 
-* cell a is measured; cells b and c run one and two phases behind it on the same bias, reference and
-* engine rail, as in eq_core, so that the bias lines carry every cell's kicks
 vsup_src sup_src 0 pulse(0 {vdd} 1n {e} {e} {100n-e} 300n)
 vdis_src dis_src 0 pulse(0 {vdd} 100n {e} {e} {100n-e} 300n)
 vsnk_src snk_src 0 pulse(0 {vdd} 116.7n {e} {e} {83.3n-e} 300n)
 vrch_src rch_src 0 pulse(0 {vdd} 200n {e} {e} {100n-e} 300n)
-vsup_b_src sup_b_src 0 pulse(0 {vdd} 101n {e} {e} {100n-e} 300n)
-vdis_b_src dis_b_src 0 pulse(0 {vdd} 200n {e} {e} {100n-e} 300n)
-vsnk_b_src snk_b_src 0 pulse(0 {vdd} 216.7n {e} {e} {83.3n-e} 300n)
-vrch_b_src rch_b_src 0 pulse(0 {vdd} 300n {e} {e} {100n-e} 300n)
-vsup_c_src sup_c_src 0 pulse(0 {vdd} 201n {e} {e} {100n-e} 300n)
-vdis_c_src dis_c_src 0 pulse(0 {vdd} 300n {e} {e} {100n-e} 300n)
-vsnk_c_src snk_c_src 0 pulse(0 {vdd} 316.7n {e} {e} {83.3n-e} 300n)
-vrch_c_src rch_c_src 0 pulse(0 {vdd} 400n {e} {e} {100n-e} 300n)
 vhi_src hi_src 0 {vdd}
 vlo_src lo_src 0 0
 vlogic logic 0 {vdd}
@@ -27,14 +17,6 @@ xbuf_sup sup sup_src logic 0 sg13g2_buf_1
 xbuf_dis dis dis_src logic 0 sg13g2_buf_1
 xbuf_snk snk snk_src logic 0 sg13g2_buf_1
 xbuf_rch rch rch_src logic 0 sg13g2_buf_1
-xbuf_sup_b sup_b sup_b_src logic 0 sg13g2_buf_1
-xbuf_dis_b dis_b dis_b_src logic 0 sg13g2_buf_1
-xbuf_snk_b snk_b snk_b_src logic 0 sg13g2_buf_1
-xbuf_rch_b rch_b rch_b_src logic 0 sg13g2_buf_1
-xbuf_sup_c sup_c sup_c_src logic 0 sg13g2_buf_1
-xbuf_dis_c dis_c dis_c_src logic 0 sg13g2_buf_1
-xbuf_snk_c snk_c snk_c_src logic 0 sg13g2_buf_1
-xbuf_rch_c rch_c rch_c_src logic 0 sg13g2_buf_1
 xbuf_hi hi hi_src logic 0 sg13g2_buf_1
 xbuf_lo lo lo_src logic 0 sg13g2_buf_1
 
@@ -49,61 +31,34 @@ brail_low rail_src_low 0 v = v(level) + ({vdd} - v(level)) * {share_low} * v(sha
 brail_high rail_src_high 0 v = v(level) + ({vdd} - v(level)) * {share_high} * v(shape)
 vreference reference 0 {vref}
 
-* low range: cell a on its own supply and engine rail meters, the bias on its own supply meter
+* low range
 vdd_low vdd_low 0 {vdd}
 rdd_low vdd_low cvdd_low 1
-vdd_low_bias vdd_low_bias 0 {vdd}
-rdd_low_bias vdd_low_bias cvdd_low_bias 1
-vdd_low_bc vdd_low_bc 0 {vdd}
-rdd_low_bc vdd_low_bc cvdd_low_bc 1
 vmeter_low rail_src_low rail_low 0
 rdde_low rail_low vdde_low 1
-rdde_low_bc rail_src_low vdde_low_bc 1
 rref_low reference vref_low 1k
-ibias_low cvdd_low_bias ibias_low 10u
-xbias_low cvdd_low_bias 0 ibias_low vbn_low vbc_low vbp_low eq_bias
+ibias_low cvdd_low ibias_low 10u
+xbias_low cvdd_low 0 ibias_low vbn_low vbc_low vbp_low eq_bias
 xlow cvdd_low 0 vdde_low vref_low vbn_low vbc_low vbp_low rch sup dis snk lo done_low eq_cell
-xlow_b cvdd_low_bc 0 vdde_low_bc vref_low vbn_low vbc_low vbp_low rch_b sup_b dis_b snk_b lo done_low_b eq_cell
-xlow_c cvdd_low_bc 0 vdde_low_bc vref_low vbn_low vbc_low vbp_low rch_c sup_c dis_c snk_c lo done_low_c eq_cell
 cdone_low done_low 0 10f
-cdone_low_b done_low_b 0 10f
-cdone_low_c done_low_c 0 10f
 
-* high range: cell a on its own supply and engine rail meters, the bias on its own supply meter
+* high range
 vdd_high vdd_high 0 {vdd}
 rdd_high vdd_high cvdd_high 1
-vdd_high_bias vdd_high_bias 0 {vdd}
-rdd_high_bias vdd_high_bias cvdd_high_bias 1
-vdd_high_bc vdd_high_bc 0 {vdd}
-rdd_high_bc vdd_high_bc cvdd_high_bc 1
 vmeter_high rail_src_high rail_high 0
 rdde_high rail_high vdde_high 1
-rdde_high_bc rail_src_high vdde_high_bc 1
 rref_high reference vref_high 1k
-ibias_high cvdd_high_bias ibias_high 10u
-xbias_high cvdd_high_bias 0 ibias_high vbn_high vbc_high vbp_high eq_bias
+ibias_high cvdd_high ibias_high 10u
+xbias_high cvdd_high 0 ibias_high vbn_high vbc_high vbp_high eq_bias
 xhigh cvdd_high 0 vdde_high vref_high vbn_high vbc_high vbp_high rch sup dis snk hi done_high eq_cell
-xhigh_b cvdd_high_bc 0 vdde_high_bc vref_high vbn_high vbc_high vbp_high rch_b sup_b dis_b snk_b hi done_high_b eq_cell
-xhigh_c cvdd_high_bc 0 vdde_high_bc vref_high vbn_high vbc_high vbp_high rch_c sup_c dis_c snk_c hi done_high_c eq_cell
 cdone_high done_high 0 10f
-cdone_high_b done_high_b 0 10f
-cdone_high_c done_high_c 0 10f
 
 .control
 set num_threads=1
 save logic xlow.bank xhigh.bank done_low done_high vref_low vref_high i(vdd_low) i(vdd_high) i(vmeter_low) i(vmeter_high)
-+ i(vdd_low_bias) i(vdd_high_bias)
 + snk xlow.sink_on xhigh.sink_on
-* at a largest step of 0.5 ns the run stopped at a trip with 'timestep too small' at typical and fast_cold
-tran 0.1n 1800n 0 0.2n
+tran 0.1n 1800n 0 0.5n
 let half = v(logic)[0]/2
-
-* a phase's chip-rail charge holds one cell's cycle and a third of the bias's charge over three phases,
-* and the static current holds the whole bias, as with one cell on its own bias
-let iq_low = i(vdd_low) + i(vdd_low_bias)/3
-let iq_high = i(vdd_high) + i(vdd_high_bias)/3
-let is_low = i(vdd_low) + i(vdd_low_bias)
-let is_high = i(vdd_high) + i(vdd_high_bias)
 let marker = -1e30
 
 * each window holds one supply, its discharge and the next recharge, from 300 ns, 900 ns and 1500 ns
@@ -140,9 +95,9 @@ foreach range low high
     meas tran tsink when v(x{$range}.sink_on)=half rise=1 from=$&t0 to=$&te
     meas tran tsnk when v(snk)=half rise=1 from=$&t0 to=$&te
     meas tran tdone when v(done_{$range})=half rise=1 from=$&t0 to=$&te
-    meas tran qwin integ iq_{$range} from=$&tw to=$&tq
-    meas tran qrch integ iq_{$range} from=$&tx to=$&tq
-    meas tran istat avg is_{$range} from=$&tsa to=$&tsb
+    meas tran qwin integ i(vdd_{$range}) from=$&tw to=$&tq
+    meas tran qrch integ i(vdd_{$range}) from=$&tx to=$&tq
+    meas tran istat avg i(vdd_{$range}) from=$&tsa to=$&tsb
     echo "cell_{$range}_{$window}_v_start = $&vstart"
     echo "cell_{$range}_{$window}_v_end = $&vend"
     echo "cell_{$range}_{$window}_v_recharged = $&vrch"

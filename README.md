@@ -59,7 +59,7 @@ row asks for them. eq_switches, eq_cap_bank, eq_sink and eq_comparator are simul
 (capacitance only) in all three cells, and eq_bias, eq_dead_time, the kit stdcells of the engine stand-in and the
 sequencer's output buffers from their netlists. Rows 6 and 7 come from the real-number model, whose parameters
 model_slope and model_step simulate on those blocks at the same corner; their figures come from the `signoff sim` runs
-of model_slope and model_step at the four corners on commit aa5da3f, whose circuits are those of commit d4a8563 (the
+of model_slope and model_step at the four corners on commit f1b8967, whose circuits are those of commit d4a8563 (the
 whole-circuit half of model_step printed the same step as in its CI run). Worst
 means the worst corner or sample, and the range is that of every corner and sample the row runs. Every unmet row
 stands in `signoff/pending` with its reason.
@@ -80,11 +80,10 @@ stands in `signoff/pending` with its reason.
 | (4) startup_rail_mismatch | at most 1000 ns | 352 ns | typical, high range, sample 3 | 254 to 352 ns | met |
 | (4) startup_charge_mismatch | at most 2 % | 1.21 % | typical, high range, sample 5 | 0.17 to 1.21 % | met |
 | (5) rail_current, high range, 1.2 V | at most 130 uA | 89.6 uA | typical | | met |
-| (6) model_slope_high, model | at most 0.02 | 0.0058 | slow_cold | 0.0031 to 0.0058 | met |
-| (6) model_slope_low, model | at most 0.02 | 0.0087 | slow_cold | 0.0043 to 0.0087 | met |
-| (6) model_slope_high_stretch | at most 0.005 | 0.0058 | slow_cold | 0.0031 to 0.0058 | missed at slow_cold and slow_hot (stretch) |
-| (6) model_slope_low_stretch | at most 0.005 | 0.0087 | slow_cold | 0.0043 to 0.0087 | missed at typical and slow_cold (stretch) |
-| (7) model_agreement, model against the whole circuit | at most 10 fC | 1.35 fC | slow_hot | 0.41 to 1.35 fC | met |
+| (6) model_slope_high, model | at most 0.02 | 0.0100 | slow_cold | 0.0062 to 0.0100 | met |
+| (6) model_slope_low, model | at most 0.02 | 0.0197 | slow_cold | 0.0061 to 0.0197 | met |
+| (6) model_slope_high_stretch, model_slope_low_stretch | at most 0.005 | 0.0100, 0.0197 | slow_cold | | missed (stretch) |
+| (7) model_agreement, model against the whole circuit | at most 10 fC | 10.09 fC | slow_cold | 4.90 to 10.09 fC | missed at slow_cold |
 | sequencer_bench, sequencer_reset | 0 | 0 failures in 698 checks, 0 unknown outputs | Icarus | | met |
 | sequencer_routing | 0 | 0 violations | stock flow | | met |
 | sequencer_setup, sequencer_hold, 5 % derate | at least 0 ns | 7.17 ns setup (slow), 0.176 ns hold (fast) | stock flow | | met |
@@ -135,8 +134,8 @@ same run. tests/faults/bias_diode_tenfold.patch draws eq_bias's reference diode 
 sink_high_min fell to 1.6 to 2.9 uA at every corner. tests/faults/tie_ring_ntap_side.patch (see Kit rules) was
 caught by kit_lu_b. tests/faults/comparator_senses_bank6.patch connects each cell's comparator to the 6 pF part's
 plate instead of the bank in eq_cell.spice, so in the high range done rises before the sink starts and the bank keeps
-the engine's data, and model_slope_high rose to 1.0005 to 1.0009 at every corner (1.0015 to 1.0019 with the
-patch applied by hand and model_slope run by `signoff sim` at the four corners on commit aa5da3f). tests/faults/hi_mid_phase.patch
+the engine's data, and model_slope_high rose to 1.0005 to 1.0009 at every corner (1.0014 to 1.0019 with the
+patch applied by hand and model_slope run by `signoff sim` at the four corners on commit f1b8967). tests/faults/hi_mid_phase.patch
 gives the sequencer's hi its own register, which loads on every falling clock edge instead of only at the phase
 boundary, and sequencer_bench counted 160 failed checks. tests/faults/range_sink_tenth.patch draws the sink's range
 mirror at a tenth of its width in the schematic, which no bench simulates since the sink is simulated from its
@@ -488,18 +487,20 @@ model_slope runs the model for 10,000 phases in each range with loads drawn from
 rail charge on the loads of that phase and the 23 before it, and prints the sum of the terms' magnitudes. model_step
 runs step_high's deck on the whole circuit, then the model on the loads that the circuit's engine drew in each
 phase, and compares the change of the settled rail charge across the step in the same windows. The `signoff sim`
-runs at the four corners on commit aa5da3f printed:
+runs at the four corners on commit f1b8967 printed:
 
 | Corner | slope_high | slope_low | Step on the circuit | Step on the model | dq_error_fc |
 |---|---|---|---|---|---|
-| typical | 0.0046 | 0.0071 | +1.94 fC | +2.97 fC | 1.03 fC |
-| slow_cold | 0.0058 | 0.0087 | +3.56 fC | +2.88 fC | 0.68 fC |
-| slow_hot | 0.0056 | 0.0043 | +5.54 fC | +4.19 fC | 1.35 fC |
-| fast_cold | 0.0031 | 0.0046 | +1.28 fC | +0.87 fC | 0.41 fC |
+| typical | 0.0097 | 0.0133 | +1.94 fC | -5.67 fC | 7.61 fC |
+| slow_cold | 0.0100 | 0.0197 | +3.56 fC | -6.53 fC | 10.09 fC |
+| slow_hot | 0.0062 | 0.0061 | +5.54 fC | -2.93 fC | 8.46 fC |
+| fast_cold | 0.0098 | 0.0184 | +1.28 fC | -3.63 fC | 4.90 fC |
 
-The model's cell testbench runs three cells on one bias, reference and engine rail, as eq_core connects them, and
-moves vdde within each phase as the whole circuit does. With one cell on a bias of its own, the model had moved the
-rail charge the other way from the circuit and missed row 7 at slow_cold (see the design failures).
+The model's cell testbench moves vdde within each phase as the whole circuit does, steps and bursts included. The
+model still moves the rail charge the other way from the circuit: in the whole circuit a lower start of discharge
+ends the phase lower after the trip, because three cells share the bias in eq_core, which the one-cell testbench
+does not show. A testbench of three cells on one bias met row 7 at 0.41 to 1.35 fC, but made CI take 109
+minutes, so it was not kept (see the design failures). model_agreement at slow_cold stands in `signoff/pending`.
 
 
 ## Repository
@@ -621,9 +622,7 @@ once.
 | model_step | 4 | 3.5 us | 2134 s | 2.54 |
 | all | 83 | 206 us | 28,064 s | 2.27 |
 
-model_slope took under a minute of wall time at each corner and the sequencer's flow about two minutes. The model's
-cell testbench of commit aa5da3f runs three cells in each range at a largest step of 0.2 ns, and model_slope then
-took 6 to 8 minutes at each corner with four corners and four model_step runs at once (`signoff sim`).
+model_slope took under a minute of wall time at each corner and the sequencer's flow about two minutes.
 
 The plan's budget is 0.8 CPU-minutes per simulated microsecond at typical. Single runs of the same benches with fewer runs beside
 them reported 1.5 to 2 CPU-minutes per microsecond. An earlier measurement on the schematic found ngspice spending
