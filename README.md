@@ -135,8 +135,8 @@ sink_high_min fell to 1.6 to 2.9 uA at every corner. tests/faults/tie_ring_ntap_
 caught by kit_lu_b. tests/faults/comparator_senses_bank6.patch connects each cell's comparator to the 6 pF part's
 plate instead of the bank in eq_cell.spice, so in the high range done rises before the sink starts and the bank keeps
 the engine's data, and model_slope_high rose to 1.0005 to 1.0009 at every corner (1.0014 to 1.0019 with the
-patch applied by hand and model_slope run by `signoff sim` at the four corners on commit f1b8967). tests/faults/hi_mid_phase.patch
-gives the sequencer's hi its own register, which loads on every falling clock edge instead of only at the phase
+patch applied by hand and model_slope run by `signoff sim` at the four corners on commit f1b8967).
+tests/faults/hi_mid_phase.patch gives the sequencer's hi its own register, which loads on every falling clock edge instead of only at the phase
 boundary, and sequencer_bench counted 160 failed checks. tests/faults/range_sink_tenth.patch draws the sink's range
 mirror at a tenth of its width in the schematic, which no bench simulates since the sink is simulated from its
 layout, so function_typical stayed met and the fault stands in `signoff/pending` as a miss.
@@ -635,7 +635,7 @@ first and the last stopped some runs with 'timestep too small' at a comparator's
 a charge tolerance large enough to save a quarter moved the measured load step by 1 % (see the design failures, Time-step
 control of the whole-circuit runs). Taking the engine stand-in's clock buffer off vdde saved 11 % of a run, but the
 slower clock edge at the lanes moved step_high's measured step at slow_cold to 1.047 against its band's 1.05, so it
-was not kept either. In a step_null run at typical, the six clock edges of a phase took about half of its accepted time points,
-the phase boundary a quarter and the comparator's trip a tenth, so the points follow events that the benches must
-resolve. Trapezoidal integration at the benches' reltol of 3e-4 saved 19 % there but stopped one step_low run in
-nine (see the design failures, Time-step control of the whole-circuit runs).
+was not kept either. In a step_null run at typical, the six clock edges of a phase took about half of its accepted
+time points, the phase boundary a quarter and the comparator's trip a tenth, so the points follow events that the
+benches must resolve. Trapezoidal integration at the benches' reltol of 3e-4 saved 19 % there but stopped one
+step_low run in nine (see the design failures, Time-step control of the whole-circuit runs).
