@@ -499,8 +499,8 @@ runs at the four corners on commit f1b8967 printed:
 The model's cell testbench moves vdde within each phase as the whole circuit does, steps and bursts included. The
 model still moves the rail charge the other way from the circuit: in the whole circuit a lower start of discharge
 ends the phase lower after the trip, because three cells share the bias in eq_core, which the one-cell testbench
-does not show. A testbench of three cells on one bias met row 7 at 0.41 to 1.35 fC, but made CI take 109
-minutes, so it was not kept (see the design failures). model_agreement at slow_cold stands in `signoff/pending`.
+does not show. A testbench of three cells on one bias met row 7 at 0.41 to 1.35 fC (`signoff sim` on commit
+aa5da3f), but made the clean-clone CI of commit 431cfb6 take 109 minutes, so it was not kept (see the design failures). model_agreement at slow_cold stands in `signoff/pending`.
 
 
 ## Repository
